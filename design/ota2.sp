@@ -1,0 +1,62 @@
+* Second OTA
+.subckt ota2 inp inn outp outn cmfb vbn_tail vbn_casc vbp_casc vcm_out vb_cm p1 p1b p2 p2b vdd vss
+
+* tail, 4 uA
+* IC 0.45, L 1
+xtail tail vbn_tail vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+
+* input pair, at the current density of the first OTA's pair
+* IC 0.55, L 2.5
+xinp dn inp tail vss sky130_fd_pr__nfet_01v8 w=18 l=2.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+* IC 0.55, L 2.5
+xinn dp inn tail vss sky130_fd_pr__nfet_01v8 w=18 l=2.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+
+* NMOS cascodes
+* IC 1.0, L 0.5
+xcnp outp vbn_casc dp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* IC 1.0, L 0.5
+xcnn outn vbn_casc dn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* PMOS cascodes
+* IC 1.0, L 0.5
+xcpp outp vbp_casc lp vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.58 ps=15.58
+* IC 1.0, L 0.5
+xcpn outn vbp_casc ln vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.58 ps=15.58
+
+* self-cascode loads, 5 fingers a side of the bias replica's width
+* upper devices in triode, L 1
+* lower devices IC 0.7, L 0.5
+xlap0 map cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=1 ad=0.681 as=0.681 pd=5.28 ps=5.28
+xlap1 map cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=1 ad=0.681 as=0.681 pd=5.28 ps=5.28
+xlap2 map cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=1 ad=0.681 as=0.681 pd=5.28 ps=5.28
+xlap3 map cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=1 ad=0.681 as=0.681 pd=5.28 ps=5.28
+xlap4 map cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=1 ad=0.681 as=0.681 pd=5.28 ps=5.28
+xlbp0 lp cmfb map vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.5 ad=0.681 as=0.681 pd=5.28 ps=5.28
+xlbp1 lp cmfb map vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.5 ad=0.681 as=0.681 pd=5.28 ps=5.28
+xlbp2 lp cmfb map vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.5 ad=0.681 as=0.681 pd=5.28 ps=5.28
+xlbp3 lp cmfb map vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.5 ad=0.681 as=0.681 pd=5.28 ps=5.28
+xlbp4 lp cmfb map vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.5 ad=0.681 as=0.681 pd=5.28 ps=5.28
+* upper devices in triode, L 1
+* lower devices IC 0.7, L 0.5
+xlan0 man cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=1 ad=0.681 as=0.681 pd=5.28 ps=5.28
+xlan1 man cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=1 ad=0.681 as=0.681 pd=5.28 ps=5.28
+xlan2 man cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=1 ad=0.681 as=0.681 pd=5.28 ps=5.28
+xlan3 man cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=1 ad=0.681 as=0.681 pd=5.28 ps=5.28
+xlan4 man cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=1 ad=0.681 as=0.681 pd=5.28 ps=5.28
+xlbn0 ln cmfb man vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.5 ad=0.681 as=0.681 pd=5.28 ps=5.28
+xlbn1 ln cmfb man vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.5 ad=0.681 as=0.681 pd=5.28 ps=5.28
+xlbn2 ln cmfb man vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.5 ad=0.681 as=0.681 pd=5.28 ps=5.28
+xlbn3 ln cmfb man vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.5 ad=0.681 as=0.681 pd=5.28 ps=5.28
+xlbn4 ln cmfb man vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.5 ad=0.681 as=0.681 pd=5.28 ps=5.28
+
+* common-mode feedback
+xcmfb outp outn cmfb vcm_out vb_cm p1 p1b p2 p2b vdd vss cmfb
+
+* wire loads between blocks
+* estimate
+cwcmfb cmfb vss 5f
+* estimate
+cwoutp outp vss 5f
+* estimate
+cwoutn outn vss 5f
+.ends ota2

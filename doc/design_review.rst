@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the
+specification and the plan. They worked concrete cases by hand and with
+behavioural loops, and reported only faults that they could show. The table keeps
+each finding with the fix that was taken and the test in this project that covers
+it. Rows whose test is not built yet are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The worst step (|u - y| = 1.5) moves 1.2 pC a side onto Ci1. With a 9.4 uA tail less
+       1.4 uA of trim current, ota1 slews for 255 to 335 ns of the 460 ns phase and
+       behavioural loops gave 63 to 76 dB of SNDR.
+     - serious
+     - 20 uA tail with a 3 uA trim DAC, so slewing ends within 160 ns. ota1 is budgeted
+       at 21 uA and the modulator at 37 uA.
+     - Bench ``settling`` (row ``integrator1_settling``, every corner). The ``sndr`` row
+       at ss_cold, -40 and 85 C is pending until the model exists.
+   * - 2
+     - A successive-approximation search that keeps a bit while the offset keeps its
+       sign truncates, leaving up to 1.7 mV against the 1.5 mV limit.
+     - serious
+     - After the fifth bit the logic picks whichever of codes k and k + 1 left its
+       count nearer 2048.
+     - Row ``offset_after_calibration`` and the logic bench's boundary cases, both
+       pending until the calibration logic and the model exist.
+   * - 3
+     - Cs1 carries Cs1 (0.9 V - u_cm) into the summing node each cycle, so over a
+       0.7 to 1.1 V input common mode the tail or the input pair left saturation at
+       ss_cold.
+     - serious
+     - Input common mode limited to 0.8 to 1.0 V, tail and pair given 200 mV each, and
+       a vcm pin added for floating sensors.
+     - Row ``input_common_mode``: bench ``modulator`` at ss_cold with vin_cm of 0.8 and
+       1.0 V, held to 2% of full scale.
+   * - 4
+     - The noise budget had no margin, its quantization term was wrong, and the
+       flicker integral was underestimated by a factor of 2.5.
+     - serious
+     - Budget redone with 1 dB of margin, 200 um^2 of gate on each input device.
+     - Row ``sndr`` with the .noise estimate at the same corner, pending until the
+       model exists.
+   * - 5
+     - With the switched-capacitor CMFB static, the cmfb node and the summing nodes
+       touch only capacitors and gates, so the gain and phase benches had no DC
+       operating point.
+     - serious
+     - cmfb is a port of ota1 and ota2. The benches define it with a bench-only servo
+       of sub-hertz bandwidth and give the summing nodes gigaohm paths.
+     - Benches ``ota1_gain``, ``ota2_gain``, ``ota1_loop`` and ``ota2_loop`` print the
+       output common mode, and a run more than 10 mV from vcm_out prints no figure.
+   * - 6
+     - Only phase 2 was checked for stability, but phase 1 has a feedback factor of
+       0.95 and a crossover about twice as high.
+     - minor
+     - Both phase configurations are checked and the lower margin is printed.
+     - Benches ``ota1_loop`` and ``ota2_loop`` (rows ``ota1_phase_margin`` and
+       ``ota2_phase_margin``).
+   * - 7
+     - Long pfet_01v8 has |Vth| near 1.17 V at ss and -40 C, so a cascoded PMOS bias
+       branch has no room.
+     - minor
+     - PMOS cascodes and their bias branch use L of 0.5 um or less.
+     - The OTA benches at ss_cold use the bias block. A separate bias bench and the
+       crossing runs are pending.
+   * - 8
+     - Nine 10-minute transistor runs left CI no margin, and the 10 minutes was not
+       measured.
+     - minor
+     - One 304-cycle run at ss_cold is measured first, clkgen is kept small and only
+       the needed nodes are saved.
+     - The CPU time of the modulator bench at ss_cold and the CI wall time are recorded
+       in the README.
+   * - 9
+     - The agreement row allows one differing bit in 256 cycles, and offset
+       differences of 0.5 to 2 mV gave two.
+     - minor
+     - The model carries the offsets of ota1, ota2 and the comparator and both
+       integrators' leakage.
+     - Row ``model_agreement``, pending until the model exists.
+   * - 10
+     - The calibration logic sampled bs on the rising edge that starts the next
+       decision.
+     - minor
+     - bs is registered on the falling edge of clk.
+     - Logic bench and the flow's timing of the bs input, pending.
+   * - 11
+     - The trim step follows temperature, so a trim set at one temperature is off by
+       (code - 16) times 3.3 uV/K at another.
+     - minor
+     - Stated in the datasheet, and a recal input repeats the calibration.
+     - Logic bench with recal, and the datasheet, pending.
+   * - 12
+     - Arithmetic slips in the calibration time and the trim range.
+     - minor
+     - Corrected in the plan.
+     - None needed.
+   * - 13
+     - Not decided: the transmission gates' on-resistance at mid-rail at ss_cold and
+       1.62 V, where both devices are near threshold.
+     - open
+     - The gate is sized on its own bench before use.
+     - Row ``tgate_on_resistance``: bench ``tgate`` at ss_cold over 0.4 to 1.4 V.
