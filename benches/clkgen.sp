@@ -1,19 +1,5 @@
 * Clock generator timing and supply current
 
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-
-* group eight switch units
-.subckt load8 en enb level vdd vss
-x1 level level en enb vdd vss tgate
-x2 level level en enb vdd vss tgate
-x3 level level en enb vdd vss tgate
-x4 level level en enb vdd vss tgate
-x5 level level en enb vdd vss tgate
-x6 level level en enb vdd vss tgate
-x7 level level en enb vdd vss tgate
-x8 level level en enb vdd vss tgate
-.ends load8
-
 * supply the generator apart from the buffers and loads
 vgen vdd_gen 0 {vdd}
 vsup vdd 0 {vdd}
@@ -31,33 +17,12 @@ xdut clk rst y p1 p1b p1e p1eb p2 p2b p2e p2eb clk_cmp dp2 dp2b dn2 dn2b vdd_gen
 
 * load with the switches of both integrators and both common-mode loops
 * The estimate counts 32 units on p1, 24 on p1e and p2e, 19 on p2 and 6 on each of dp2 and dn2.
-xl1a p1 p1b level vdd 0 load8
-xl1b p1 p1b level vdd 0 load8
-xl1c p1 p1b level vdd 0 load8
-xl1d p1 p1b level vdd 0 load8
-xl1ea p1e p1eb level vdd 0 load8
-xl1eb p1e p1eb level vdd 0 load8
-xl1ec p1e p1eb level vdd 0 load8
-xl2a p2 p2b level vdd 0 load8
-xl2b p2 p2b level vdd 0 load8
-xl2c level level p2 p2b vdd 0 tgate
-xl2d level level p2 p2b vdd 0 tgate
-xl2f level level p2 p2b vdd 0 tgate
-xl2ea p2e p2eb level vdd 0 load8
-xl2eb p2e p2eb level vdd 0 load8
-xl2ec p2e p2eb level vdd 0 load8
-xldp1 level level dp2 dp2b vdd 0 tgate
-xldp2 level level dp2 dp2b vdd 0 tgate
-xldp3 level level dp2 dp2b vdd 0 tgate
-xldp4 level level dp2 dp2b vdd 0 tgate
-xldp5 level level dp2 dp2b vdd 0 tgate
-xldp6 level level dp2 dp2b vdd 0 tgate
-xldn1 level level dn2 dn2b vdd 0 tgate
-xldn2 level level dn2 dn2b vdd 0 tgate
-xldn3 level level dn2 dn2b vdd 0 tgate
-xldn4 level level dn2 dn2b vdd 0 tgate
-xldn5 level level dn2 dn2b vdd 0 tgate
-xldn6 level level dn2 dn2b vdd 0 tgate
+xl1 level level p1 p1b vdd 0 tgate fingers=32
+xl1e level level p1e p1eb vdd 0 tgate fingers=24
+xl2 level level p2 p2b vdd 0 tgate fingers=19
+xl2e level level p2e p2eb vdd 0 tgate fingers=24
+xldp level level dp2 dp2b vdd 0 tgate fingers=6
+xldn level level dn2 dn2b vdd 0 tgate fingers=6
 
 * load the comparator clock with the comparator
 xcmp level level clk_cmp cmp_p cmp_n vdd 0 comparator

@@ -1,7 +1,5 @@
 * Comparator decisions at 1 mV and at full swing
 
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-
 vsup vdd 0 {vdd}
 vcmp vdd_cmp 0 {vdd}
 

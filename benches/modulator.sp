@@ -50,7 +50,7 @@ vfs fs 0 {vin_fs}
 
 .control
 save v(vdd) v(clk) v(bs) i(vdd) v(fs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-tran 2n 297u
+tran 20n 297u
 set wr_singlescale
 set wr_vecnames
 wrdata modulator.txt v(vdd) v(clk) v(bs) i(vdd) v(fs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)

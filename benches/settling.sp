@@ -52,11 +52,11 @@ vstep step 0 {step_start}
 save v(step) v(p2e) v(x1p) v(x1n)
 set wr_singlescale
 set wr_vecnames
-tran 2n 21.5u
+tran 10n 21.5u
 wrdata settling_fast.txt v(step) v(p2e) v(x1p) v(x1n)
 alterparam stretch=1
 reset
-tran 2n 31u
+tran 10n 31u
 wrdata settling_slow.txt v(step) v(p2e) v(x1p) v(x1n)
 .endc
 .end

@@ -40,7 +40,7 @@ xdut vdd 0 inp inn refp refn vcm ibias clk rst cal_short trim4 trim3 trim2 trim1
 
 .control
 save v(vdd) v(clk) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcm_out)
-tran 5n 60u
+tran 20n 60u
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(vdd) v(clk) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcm_out)

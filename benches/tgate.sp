@@ -6,35 +6,14 @@ vsup vdd 0 {vdd}
 vlevel sa 0 0.9
 vdrop sa sb_sense 10m
 vsingle sb_sense sb 0
-xs1 sa sb vdd 0 vdd 0 tgate
-xs2 sa sb vdd 0 vdd 0 tgate
-xs3 sa sb vdd 0 vdd 0 tgate
-xs4 sa sb vdd 0 vdd 0 tgate
-xs5 sa sb vdd 0 vdd 0 tgate
-xs6 sa sb vdd 0 vdd 0 tgate
-xs7 sa sb vdd 0 vdd 0 tgate
-xs8 sa sb vdd 0 vdd 0 tgate
+xs sa sb vdd 0 vdd 0 tgate fingers=8
 
 * chain the bottom-plate and top-plate switches, as Cs1 sees them
 echain ca 0 sa 0 1
 vchaindrop ca cb_sense 10m
 vchain cb_sense cb 0
-xb1 ca cmid vdd 0 vdd 0 tgate
-xb2 ca cmid vdd 0 vdd 0 tgate
-xb3 ca cmid vdd 0 vdd 0 tgate
-xb4 ca cmid vdd 0 vdd 0 tgate
-xb5 ca cmid vdd 0 vdd 0 tgate
-xb6 ca cmid vdd 0 vdd 0 tgate
-xb7 ca cmid vdd 0 vdd 0 tgate
-xb8 ca cmid vdd 0 vdd 0 tgate
-xt1 cmid cb vdd 0 vdd 0 tgate
-xt2 cmid cb vdd 0 vdd 0 tgate
-xt3 cmid cb vdd 0 vdd 0 tgate
-xt4 cmid cb vdd 0 vdd 0 tgate
-xt5 cmid cb vdd 0 vdd 0 tgate
-xt6 cmid cb vdd 0 vdd 0 tgate
-xt7 cmid cb vdd 0 vdd 0 tgate
-xt8 cmid cb vdd 0 vdd 0 tgate
+xb ca cmid vdd 0 vdd 0 tgate fingers=8
+xt cmid cb vdd 0 vdd 0 tgate fingers=8
 
 * measure Cs1 as eight kit units of 0.25 pF
 vcap cap_in 0 dc 0 ac 1

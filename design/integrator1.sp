@@ -5,21 +5,25 @@
 + trim4 trim3 trim2 trim1 trim0 vdd vss
 
 * input or calibration short in phase 1
-* Gate sizes drive four tgate units of each bottom-plate switch within 2 ns at ss_cold.
+* The NAND gates drive the pfet gates of two 8-finger switches (about 0.6 pF)
+* and their inverters the nfet gates, within 1 ns at tt, so the input switches
+* open well inside the clock generator's non-overlap.
 xcalb_n calb cal_short vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcalb_p calb cal_short vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsel_na1 p1s p1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsel_na2 p1s cal_short vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsel_pa1 sel_a p1b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsel_pa2 p1s cal_short sel_a vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsel_nb1 p1c p1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsel_nb2 p1c calb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsel_pb1 sel_b p1b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsel_pb2 p1c calb sel_b vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xinv_sn p1sb p1s vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv_sp p1sb p1s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinv_cn p1cb p1c vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv_cp p1cb p1c vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+xsel_ns1 p1sb p1 sel_s vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsel_ns2 sel_s calb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsel_ps1 p1sb p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsel_ps2 p1sb calb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinv_sn p1s p1sb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinv_sp p1s p1sb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+xsel_nc1 p1cb p1 sel_c vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsel_nc2 sel_c cal_short vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsel_pc1 p1cb p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsel_pc2 p1cb cal_short vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinv_cn p1c p1cb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinv_cp p1c p1cb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * reset and trim complements
 xrstb_n rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -36,34 +40,25 @@ xtb0_n trimb0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 xtb0_p trimb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * bottom plates, positive side
-xinp_0 inp botp p1s p1sb vdd vss tgate
-xinp_1 inp botp p1s p1sb vdd vss tgate
-xcalp_0 vcm_s botp p1c p1cb vdd vss tgate
-xrefpp_0 refp botp dp2 dp2b vdd vss tgate
-xrefpp_1 refp botp dp2 dp2b vdd vss tgate
-xrefnp_0 refn botp dn2 dn2b vdd vss tgate
-xrefnp_1 refn botp dn2 dn2b vdd vss tgate
+* Mid-rail switches take 8 fingers to settle Cs1 within a tenth of a phase at ss_cold.
+xinp inp botp p1s p1sb vdd vss tgate fingers=8
+xcalp vcm_s botp p1c p1cb vdd vss tgate fingers=8
+xrefpp refp botp dp2 dp2b vdd vss tgate
+xrefnp refn botp dn2 dn2b vdd vss tgate
 
 * bottom plates, negative side
-xinn_0 inn botn p1s p1sb vdd vss tgate
-xinn_1 inn botn p1s p1sb vdd vss tgate
-xcaln_0 vcm_s botn p1c p1cb vdd vss tgate
-xrefnn_0 refn botn dp2 dp2b vdd vss tgate
-xrefnn_1 refn botn dp2 dp2b vdd vss tgate
-xrefpn_0 refp botn dn2 dn2b vdd vss tgate
-xrefpn_1 refp botn dn2 dn2b vdd vss tgate
+xinn inn botn p1s p1sb vdd vss tgate fingers=8
+xcaln vcm_s botn p1c p1cb vdd vss tgate fingers=8
+xrefnn refn botn dp2 dp2b vdd vss tgate
+xrefpn refp botn dn2 dn2b vdd vss tgate
 
 * sampling capacitors and top plates
 xcsp topp botp cs1
 xcsn topn botn cs1
-xtopp_0 topp vcm_in p1e p1eb vdd vss tgate
-xtopp_1 topp vcm_in p1e p1eb vdd vss tgate
-xtopn_0 topn vcm_in p1e p1eb vdd vss tgate
-xtopn_1 topn vcm_in p1e p1eb vdd vss tgate
-xsump_0 topp sump p2e p2eb vdd vss tgate
-xsump_1 topp sump p2e p2eb vdd vss tgate
-xsumn_0 topn sumn p2e p2eb vdd vss tgate
-xsumn_1 topn sumn p2e p2eb vdd vss tgate
+xtopp topp vcm_in p1e p1eb vdd vss tgate fingers=8
+xtopn topn vcm_in p1e p1eb vdd vss tgate fingers=8
+xsump topp sump p2e p2eb vdd vss tgate fingers=8
+xsumn topn sumn p2e p2eb vdd vss tgate fingers=8
 
 * integrating capacitors and reset
 * The positive path enters the OTA's positive input, so its output is outn.

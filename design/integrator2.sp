@@ -7,9 +7,10 @@ xrstb_n rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 xrstb_p rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * x1 path: sample in phase 1, bottom plates shorted in phase 2
-xx1p x1p bap p1 p1b vdd vss tgate
-xx1n x1n ban p1 p1b vdd vss tgate
-xshort bap ban p2 p2b vdd vss tgate
+* Finger counts hold each capacitor's switches to a tenth of a phase at ss_cold.
+xx1p x1p bap p1 p1b vdd vss tgate fingers=3
+xx1n x1n ban p1 p1b vdd vss tgate fingers=3
+xshort bap ban p2 p2b vdd vss tgate fingers=2
 xcsap topp bap cs2a
 xcsan topn ban cs2a
 
@@ -24,10 +25,10 @@ xcsbp topp bbp cs2b
 xcsbn topn bbn cs2b
 
 * shared top plates
-xtopp topp vcm_in p1e p1eb vdd vss tgate
-xtopn topn vcm_in p1e p1eb vdd vss tgate
-xsump topp sump p2e p2eb vdd vss tgate
-xsumn topn sumn p2e p2eb vdd vss tgate
+xtopp topp vcm_in p1e p1eb vdd vss tgate fingers=4
+xtopn topn vcm_in p1e p1eb vdd vss tgate fingers=4
+xsump topp sump p2e p2eb vdd vss tgate fingers=4
+xsumn topn sumn p2e p2eb vdd vss tgate fingers=4
 
 * integrating capacitors and reset
 xcip sump x2p ci2

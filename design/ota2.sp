@@ -26,28 +26,12 @@ xcpn outn vbp_casc ln vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.18 as=2.18 pd
 * self-cascode loads, 5 fingers a side of the bias replica's width
 * upper devices in triode, L 1
 * lower devices IC 0.7, L 0.5
-xlap0 map cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=1 ad=0.681 as=0.681 pd=5.28 ps=5.28
-xlap1 map cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=1 ad=0.681 as=0.681 pd=5.28 ps=5.28
-xlap2 map cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=1 ad=0.681 as=0.681 pd=5.28 ps=5.28
-xlap3 map cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=1 ad=0.681 as=0.681 pd=5.28 ps=5.28
-xlap4 map cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=1 ad=0.681 as=0.681 pd=5.28 ps=5.28
-xlbp0 lp cmfb map vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.5 ad=0.681 as=0.681 pd=5.28 ps=5.28
-xlbp1 lp cmfb map vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.5 ad=0.681 as=0.681 pd=5.28 ps=5.28
-xlbp2 lp cmfb map vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.5 ad=0.681 as=0.681 pd=5.28 ps=5.28
-xlbp3 lp cmfb map vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.5 ad=0.681 as=0.681 pd=5.28 ps=5.28
-xlbp4 lp cmfb map vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.5 ad=0.681 as=0.681 pd=5.28 ps=5.28
+xlap map cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=11.75 l=1 nf=5 ad=3.405 as=3.405 pd=26.4 ps=26.4
+xlbp lp cmfb map vdd sky130_fd_pr__pfet_01v8 w=11.75 l=0.5 nf=5 ad=3.405 as=3.405 pd=26.4 ps=26.4
 * upper devices in triode, L 1
 * lower devices IC 0.7, L 0.5
-xlan0 man cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=1 ad=0.681 as=0.681 pd=5.28 ps=5.28
-xlan1 man cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=1 ad=0.681 as=0.681 pd=5.28 ps=5.28
-xlan2 man cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=1 ad=0.681 as=0.681 pd=5.28 ps=5.28
-xlan3 man cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=1 ad=0.681 as=0.681 pd=5.28 ps=5.28
-xlan4 man cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=1 ad=0.681 as=0.681 pd=5.28 ps=5.28
-xlbn0 ln cmfb man vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.5 ad=0.681 as=0.681 pd=5.28 ps=5.28
-xlbn1 ln cmfb man vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.5 ad=0.681 as=0.681 pd=5.28 ps=5.28
-xlbn2 ln cmfb man vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.5 ad=0.681 as=0.681 pd=5.28 ps=5.28
-xlbn3 ln cmfb man vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.5 ad=0.681 as=0.681 pd=5.28 ps=5.28
-xlbn4 ln cmfb man vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.5 ad=0.681 as=0.681 pd=5.28 ps=5.28
+xlan man cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=11.75 l=1 nf=5 ad=3.405 as=3.405 pd=26.4 ps=26.4
+xlbn ln cmfb man vdd sky130_fd_pr__pfet_01v8 w=11.75 l=0.5 nf=5 ad=3.405 as=3.405 pd=26.4 ps=26.4
 
 * common-mode feedback
 xcmfb outp outn cmfb vcm_out vb_cm p1 p1b p2 p2b vdd vss cmfb
