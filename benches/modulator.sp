@@ -48,6 +48,27 @@ xdut vdd 0 inp inn refp refn vcm ibias clk rst cal_short trim4 trim3 trim2 trim1
 * input level for the measurement script
 vfs fs 0 {vin_fs}
 
+* breakpoint train through the comparator's decision window
+* The latches regenerate within a nanosecond. With ngspice's default step
+* control a step of about 1 ns spanned the decision and Newton settled a
+* latch in its other state, so these bench-only sources force short steps
+* from 8 to 28 ns after every rising clock edge, the decision window at
+* every corner.
+vbreak1 break1 0 pulse(0 1 {t0+8n} 0.5n 0.5n 1n {period})
+vbreak2 break2 0 pulse(0 1 {t0+11n} 0.5n 0.5n 1n {period})
+vbreak3 break3 0 pulse(0 1 {t0+14n} 0.5n 0.5n 1n {period})
+vbreak4 break4 0 pulse(0 1 {t0+17n} 0.5n 0.5n 1n {period})
+vbreak5 break5 0 pulse(0 1 {t0+20n} 0.5n 0.5n 1n {period})
+vbreak6 break6 0 pulse(0 1 {t0+23n} 0.5n 0.5n 1n {period})
+vbreak7 break7 0 pulse(0 1 {t0+26n} 0.5n 0.5n 1n {period})
+rbreak1 break1 0 1meg
+rbreak2 break2 0 1meg
+rbreak3 break3 0 1meg
+rbreak4 break4 0 1meg
+rbreak5 break5 0 1meg
+rbreak6 break6 0 1meg
+rbreak7 break7 0 1meg
+
 .control
 save v(vdd) v(clk) v(bs) i(vdd) v(fs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 tran 20n 297u

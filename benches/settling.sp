@@ -48,6 +48,11 @@ ccmp_n x2n 0 20f
 * step start for the measurement script
 vstep step 0 {step_start}
 
+* With the default truncation-error tolerance the step grew through the slow
+* tail of the settling, and the error came out at a third of what this
+* tolerance gives.
+.options trtol=1
+
 .control
 save v(step) v(p2e) v(x1p) v(x1n)
 set wr_singlescale
