@@ -48,12 +48,14 @@ xdut vdd 0 inp inn refp refn vcm ibias clk rst cal_short trim4 trim3 trim2 trim1
 * input level for the measurement script
 vfs fs 0 {vin_fs}
 
-* breakpoint train through the comparator's decision window
-* The latches regenerate within a nanosecond. With ngspice's default step
-* control a step of about 1 ns spanned the decision and Newton settled a
-* latch in its other state, so these bench-only sources force short steps
-* from 8 to 28 ns after every rising clock edge, the decision window at
-* every corner.
+* step control through the comparator's decision
+* The latch nodes hold less charge than ngspice's default chgtol, so their
+* truncation error went unchecked and a step of 0.15 ns or more spanned the
+* whole regeneration, letting Newton settle a latch in its wrong state.
+* A small chgtol restores the check, and bench-only breakpoint sources
+* restart the step from 8 to 28 ns after every clock edge, which covers the
+* decision and the reset of the latch at every corner.
+.options chgtol=1e-16
 vbreak1 break1 0 pulse(0 1 {t0+8n} 0.5n 0.5n 1n {period})
 vbreak2 break2 0 pulse(0 1 {t0+11n} 0.5n 0.5n 1n {period})
 vbreak3 break3 0 pulse(0 1 {t0+14n} 0.5n 0.5n 1n {period})
@@ -68,6 +70,20 @@ rbreak4 break4 0 1meg
 rbreak5 break5 0 1meg
 rbreak6 break6 0 1meg
 rbreak7 break7 0 1meg
+vbreak8 break8 0 pulse(0 1 {t0+period/2+8n} 0.5n 0.5n 1n {period})
+vbreak9 break9 0 pulse(0 1 {t0+period/2+11n} 0.5n 0.5n 1n {period})
+vbreak10 break10 0 pulse(0 1 {t0+period/2+14n} 0.5n 0.5n 1n {period})
+vbreak11 break11 0 pulse(0 1 {t0+period/2+17n} 0.5n 0.5n 1n {period})
+vbreak12 break12 0 pulse(0 1 {t0+period/2+20n} 0.5n 0.5n 1n {period})
+vbreak13 break13 0 pulse(0 1 {t0+period/2+23n} 0.5n 0.5n 1n {period})
+vbreak14 break14 0 pulse(0 1 {t0+period/2+26n} 0.5n 0.5n 1n {period})
+rbreak8 break8 0 1meg
+rbreak9 break9 0 1meg
+rbreak10 break10 0 1meg
+rbreak11 break11 0 1meg
+rbreak12 break12 0 1meg
+rbreak13 break13 0 1meg
+rbreak14 break14 0 1meg
 
 .control
 save v(vdd) v(clk) v(bs) i(vdd) v(fs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
@@ -75,5 +91,6 @@ tran 20n 297u
 set wr_singlescale
 set wr_vecnames
 wrdata modulator.txt v(vdd) v(clk) v(bs) i(vdd) v(fs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+rusage time
 .endc
 .end

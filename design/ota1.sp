@@ -14,9 +14,9 @@ xinn dp inn tail vss sky130_fd_pr__nfet_01v8 w=80 l=2.5 ad=23.2 as=23.2 pd=160.5
 
 * NMOS cascodes
 * IC 1.0, L 0.5
-xcnp outp vbn_casc dp vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.47 as=2.47 pd=17.58 ps=17.58
+xcnp outp casc_gate dp vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.47 as=2.47 pd=17.58 ps=17.58
 * IC 1.0, L 0.5
-xcnn outn vbn_casc dn vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.47 as=2.47 pd=17.58 ps=17.58
+xcnn outn casc_gate dn vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.47 as=2.47 pd=17.58 ps=17.58
 
 * PMOS cascodes
 * IC 1.0, L 0.5: long pfet_01v8 runs out of gate drive at ss and -40 C
@@ -37,6 +37,15 @@ xlbp lp cmfb map vdd sky130_fd_pr__pfet_01v8 w=42.3 l=0.5 nf=18 ad=12.26 as=12.2
 * lower devices IC 0.7, L 0.5
 xlan man cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=42.3 l=1 nf=18 ad=12.26 as=12.26 pd=95.04 ps=95.04
 xlbn ln cmfb man vdd sky130_fd_pr__pfet_01v8 w=42.3 l=0.5 nf=18 ad=12.26 as=12.26 pd=95.04 ps=95.04
+
+* NMOS cascode gate, one diode above the tail
+* The cascode gate follows the input common mode, so the pair keeps its
+* drain-source voltage when the summing nodes sit at vcm_out after reset. A
+* fixed vbn_casc pins the pair drains, and the pair then runs in triode.
+* IC 1.6, L 4: four trim DAC units
+xcsrc casc_gate vbp_dac vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+* IC 13, L 8: strong inversion for about 200 mV above the cascodes' gate-source voltage
+xcdio casc_gate casc_gate tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * offset trim into the cascode nodes
 xtrim dp dn trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vbp_dac vdd trimdac

@@ -1,0 +1,64 @@
+Changes to the plan
+===================
+
+The first transistor cut departs from the plan in the places listed here. Each
+change was made because a bench showed the plan's version failing or costing
+more than it should. The figures come from schematic runs of the benches named.
+
+Output common-mode reference
+----------------------------
+
+vcm_out is taken from a res_high_po divider at 5/9 of the supply, not from a
+replica of the output stack. It sits at the middle of each output's window,
+(vdd + 0.2 V)/2, which is 0.90 V at 1.62 V, 1.00 V at 1.8 V and 1.10 V at
+1.98 V. A replica of the telescopic output stack either left its output node
+undefined or needed resistors of several megohms. The divider draws about
+0.7 uA from the supply.
+
+Input common-mode reference
+---------------------------
+
+vcm_in is still set by a replica of the input pair and tail, but the replica
+now drives only the reference input of a buffer inside the bias block and the
+gates of the tail replicas. The buffer is an NMOS pair with a PMOS mirror whose
+gain is held to about 3 by a 2 MOhm res_high_po, followed by a PMOS source
+against three 0.5 uA sinks, with 20 pF of MIM decoupling as its dominant pole.
+It takes 1.7 to 1.8 uA and raises the bias block to 5.8 uA at tt. Without it,
+the top plates of both integrators switched onto a 0.5 MOhm node every phase 1,
+and the sampled vcm_in moved by -14 to +53 mV with the input common mode and by
+up to 22 mV from cycle to cycle (bias transient at ss_cold, recorded in the
+note on the soft input common-mode reference).
+
+Cascode gate of the first OTA
+-----------------------------
+
+ota1's NMOS cascodes take their gate from a diode-connected nfet whose source
+is the tail node, fed by four trim DAC units, instead of vbn_casc. After reset
+the summing nodes start phase 2 at vcm_out, 0.2 V above vcm_in, and with a
+fixed cascode gate the input pair then ran in triode (27 mV of drain-source
+voltage at tt), which left a slow tail in the settling. The port vbn_casc stays
+on ota1 but is not used inside it; ota2 still uses it.
+
+Switches
+--------
+
+The transmission gate is one cell with a ``fingers`` parameter, one 10/20 um
+pair a finger, instead of a unit that is repeated. The mid-rail switches of Cs1
+(input, calibration short and both top-plate switches) have 8 fingers, because
+at ss_cold a finger reaches about 80 kOhm at 0.9 V. The phase generator and the
+switch gates take about 5.2 uA at tt against the plan's 4 uA for clocks.
+
+The calibration short is gated inside integrator1: local NAND gates make the
+input switches' phase from p1 and not cal_short, and the short's phase from p1
+and cal_short, so the input switches open within about 1 ns of p1.
+
+Second integrator
+-----------------
+
+Cs2a and Cs2b share their top plates and top-plate switches.
+
+Common-mode feedback
+--------------------
+
+Each CMFB has two refresh sets working in opposite phases, so both outputs carry
+the same load in both phases and the common mode is corrected twice a cycle.
