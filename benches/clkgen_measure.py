@@ -5,7 +5,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from spicedata import SpiceDataError, column, read_table, run_dir  # noqa: E402
+from spicedata import SpiceDataError, column, read_table, report, run_dir  # noqa: E402
+from waveform import crossings  # noqa: E402
 
 SETTLE = 1.5e-6
 PERIODS = 6
@@ -19,17 +20,6 @@ MAIN2 = [("v(p2)", True), ("v(p2b)", False)]
 EARLY2 = [("v(p2e)", True), ("v(p2eb)", False)]
 SELECT_UP = [("v(dp2)", True), ("v(dp2b)", False)]
 SELECT_DOWN = [("v(dn2)", True), ("v(dn2b)", False)]
-
-
-def crossings(times, values, level, rising):
-    """Times where values cross level in one direction, linearly interpolated"""
-    found = []
-    for index in range(1, len(values)):
-        before, after = values[index - 1], values[index]
-        if rising and before < level <= after or not rising and before > level >= after:
-            share = (level - before) / (after - before)
-            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
-    return found
 
 
 def level_at(times, values, moment):
@@ -143,14 +133,7 @@ def measure(table):
 def main():
     directory = run_dir()
     print(f"reading the clock generator waveforms in {directory}", file=sys.stderr)
-    try:
-        figures = measure(read_table(os.path.join(directory, "clkgen.txt")))
-    except SpiceDataError as error:
-        print(f"clkgen_measure: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return report("clkgen_measure", lambda: measure(read_table(os.path.join(directory, "clkgen.txt"))), digits=4)
 
 
 if __name__ == "__main__":

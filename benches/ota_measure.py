@@ -9,14 +9,14 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from spicedata import SpiceDataError, column, read_table, run_dir  # noqa: E402
+from spicedata import SpiceDataError, column, read_table, report, run_dir  # noqa: E402
 
 SWING_V = 0.5
 CM_LIMIT_V = 0.010
 INJECTED_CURRENT = 1.0
 
 
-class MeasureError(Exception):
+class MeasureError(SpiceDataError):
     pass
 
 
@@ -144,17 +144,9 @@ def main(argv=None):
     folder = args.dir or run_dir()
 
     print(f"measuring {args.kind} of {args.name} in {folder}", file=sys.stderr)
-    try:
-        if args.kind == "gain":
-            figures = measure_gain(args.name, folder, args.trim)
-        else:
-            figures = measure_loop(args.name, folder)
-    except (SpiceDataError, MeasureError) as error:
-        print(f"{args.name} {args.kind}: {error}", file=sys.stderr)
-        return 1
-    for key, value in figures.items():
-        print(f"{key} = {value:.4g}")
-    return 0
+    if args.kind == "gain":
+        return report(f"{args.name} gain", lambda: measure_gain(args.name, folder, args.trim), digits=4)
+    return report(f"{args.name} loop", lambda: measure_loop(args.name, folder), digits=4)
 
 
 if __name__ == "__main__":

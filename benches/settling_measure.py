@@ -55,15 +55,9 @@ def measure(fast, slow):
 def main():
     folder = spicedata.run_dir()
     print(f"reading settling_fast.txt and settling_slow.txt in {folder}")
-    try:
-        figures = measure(spicedata.read_table(os.path.join(folder, "settling_fast.txt")),
-                          spicedata.read_table(os.path.join(folder, "settling_slow.txt")))
-    except (spicedata.SpiceDataError, waveform.WaveformError) as error:
-        print(f"settling: no figure: {error}")
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return spicedata.report("settling", lambda: measure(
+        spicedata.read_table(os.path.join(folder, "settling_fast.txt")),
+        spicedata.read_table(os.path.join(folder, "settling_slow.txt"))))
 
 
 if __name__ == "__main__":

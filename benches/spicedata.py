@@ -2,6 +2,7 @@
 
 import math
 import os
+import sys
 
 
 class SpiceDataError(Exception):
@@ -61,3 +62,15 @@ def column(table, name):
 def run_dir():
     """The folder of the current signoff run, from SIGNOFF_DIR or the working folder"""
     return os.environ.get("SIGNOFF_DIR", os.getcwd())
+
+
+def report(label, compute, digits=6):
+    """Print the figures that compute() returns, or no figure and exit status 1"""
+    try:
+        figures = compute()
+    except SpiceDataError as error:
+        print(f"{label}: no figure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.{digits}g}")
+    return 0

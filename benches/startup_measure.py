@@ -66,14 +66,7 @@ def measure(table):
 def main():
     path = os.path.join(spicedata.run_dir(), "startup.txt")
     print(f"reading {path}")
-    try:
-        figures = measure(spicedata.read_table(path))
-    except (spicedata.SpiceDataError, waveform.WaveformError) as error:
-        print(f"startup: no figure: {error}")
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return spicedata.report("startup", lambda: measure(spicedata.read_table(path)))
 
 
 if __name__ == "__main__":

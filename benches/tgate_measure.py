@@ -6,7 +6,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from spicedata import SpiceDataError, column, read_table, run_dir  # noqa: E402
+from spicedata import SpiceDataError, column, read_table, report, run_dir  # noqa: E402
 
 PHASE = 488e-9
 LEVEL_LOW = 0.4
@@ -68,14 +68,7 @@ def measure(directory):
 def main():
     directory = run_dir()
     print(f"reading the tgate sweep in {directory}", file=sys.stderr)
-    try:
-        figures = measure(directory)
-    except SpiceDataError as error:
-        print(f"tgate_measure: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return report("tgate_measure", lambda: measure(directory), digits=4)
 
 
 if __name__ == "__main__":

@@ -2,8 +2,10 @@
 
 import bisect
 
+from spicedata import SpiceDataError
 
-class WaveformError(Exception):
+
+class WaveformError(SpiceDataError):
     pass
 
 

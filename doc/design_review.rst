@@ -110,3 +110,64 @@ it. Rows whose test is not built yet are listed in ``signoff/pending``.
      - open
      - The gate is sized on its own bench before use.
      - Row ``tgate_on_resistance``: bench ``tgate`` at ss_cold over 0.4 to 1.4 V.
+
+Review of the changes to the plan
+---------------------------------
+
+The changes listed in the changes to the plan were reviewed in the same way,
+by a reviewer who saw only the specification, the original plan and that list,
+and who worked by hand calculation and small behavioural scripts without
+simulating the project's circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14
+     - The vcm_in buffer is a feedback amplifier with no committed stability
+       check. By the kit's resistor model, its 2 MOhm res_high_po puts 124 fF on
+       the first stage's output, a second pole near 570 kHz, and the margin falls
+       to about 23 deg if the output PMOS runs in weak inversion at -40 C.
+     - serious
+     - None yet in the circuit. A scratch loop-gain deck on the schematic gave
+       66.9, 58.9 and 72.5 deg at tt, ss_cold and ff_hot (63.5 deg at ss_cold with
+       the top plates on), so the weak-inversion case was not seen there.
+     - A committed loop bench of the buffer at ss_cold and ff_hot, pending
+       (``vcm-buffer-loop``).
+   * - 15
+     - ota2 keeps the fixed cascode gate. Reset leaves its summing nodes at
+       vcm_out, 0.3 V above vcm_in at 1.98 V, so its pair runs in triode for
+       3 to 7 cycles after reset, which the model will not carry.
+     - minor
+     - Give ota2 the tail-following cascode gate of ota1.
+     - A settling run of ota2 from reset at ff_hot, pending
+       (``ota2-reset-triode``). The modulator bench at ff_hot meets its row.
+   * - 16
+     - During reset at 1.98 V and u_cm of 1.0 V the top plates bring about
+       2 uA into vcm_in against 1.5 uA of sinks, so vcm_in climbs 60 to 90 mV
+       and recovers 20 to 26 cycles after reset, 6 to 10 cycles before the
+       count starts.
+     - minor
+     - Stronger sinks or a class-AB output stage.
+     - Bench ``modulator`` at ff_hot with vin_cm of 1.0 V (row
+       ``input_common_mode`` runs it at ss_cold only) meets the bitstream row.
+       A log of vcm_in from reset is not built.
+   * - 17
+     - If integrator2's shared top-plate switch and x1 sampling switch had one
+       finger, they would take 70 and 50 ns at ss_cold against 48 ns.
+     - open
+     - They have 4 and 3 fingers, which the changes to the plan did not state.
+     - Bench ``tgate`` covers only Cs1's switches. The other switches' counts are
+       from hand estimates.
+
+Risks named without a failing case: with the cascode gate following the tail,
+the headroom that u_cm of 0.8 V takes moves to the output's low side, leaving
+ota1 no margin at -0.25 V of swing at ss_cold; a supply step moves vcm_out but
+not vcm_in; the 20 pF decoupling capacitor may slow the start-up if vcm_in is
+pulled high during the ramp; and the four diode units of ota1's cascode gate
+come from vbp_dac but are not part of the trim DAC's 32.
