@@ -3,8 +3,8 @@
 + p1 p1b p1e p1eb p2 p2b p2e p2eb dp2 dp2b dn2 dn2b rst
 + vbn_tail vbn_casc vbp_casc vcm_out vb_cm vdd vss
 
-xrstb_n rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrstb_p rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrstb_n rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic, min L
+xrstb_p rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic, min L
 
 * x1 path: sample in phase 1, bottom plates shorted in phase 2
 * Finger counts hold each capacitor's switches to a tenth of a phase at ss_cold.

@@ -58,7 +58,47 @@ the first OTA are not built yet (see `signoff/pending`).
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic, in the sign-off run of commit 5532945
+(`signoff run signoff/girdlesigma.toml`, run by `.ci/run` in a fresh clone),
+at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high)
+and ff_hot (ff, 1.98 V, 85 C, low). No block is drawn yet, so no figure comes
+from an extracted layout, and the rows that the specification holds on the
+model are not measured yet.
+
+| Row | Limit | Worst | Corner | Bench |
+|---|---|---|---|---|
+| First OTA DC gain over ±0.5 V | at least 60 dB (stretch 66) | 74.7 dB | ss_cold | ota1_gain |
+| First OTA phase margin, lower of both phases | at least 55 deg | 76.5 deg | ff_hot | ota1_loop |
+| Second OTA phase margin | at least 55 deg | 81.9 deg | ff_hot | ota2_loop |
+| Second OTA DC gain (project row) | at least 50 dB | 73.7 dB | ff_hot | ota2_gain |
+| Start-up from the supply ramp | at most 40 us | 6.1 us | ss_cold | startup |
+| Bitstream mean at half full scale, 256 cycles | within 2% FS | 0.78% | ff_hot | modulator |
+| Bitstream mean at -1/2, -1/4, +1/4 of full scale | within 2% FS | 0.78% | tt | modulator |
+| Supply current while converting | at most 50 uA | 36.5 uA | tt | modulator |
+| Input common mode 0.8 and 1.0 V (project row) | within 2% FS | 0.78% | ss_cold | modulator |
+| First integrator settling at the worst step (project row) | at most 0.1% | 0.31%, missed | ff_hot | settling |
+| Switch on-resistance times Cs1, share of a phase (project row) | at most 0.1 | 0.091 | ss_cold | tgate |
+| Clock non-overlap (project row) | at least 5 ns | 6.7 ns | ff_hot | clkgen |
+| Clock generator delay (project row) | at most 50 ns | 23.5 ns | ss_cold | clkgen |
+| Early-phase lead (project row) | at least 3 ns | 4.5 ns | ff_hot | clkgen |
+| Comparator wrong decisions (project row) | 0 | 0 | every corner | comparator |
+
+The supply current is 36.5 uA at tt against the plan's 37 uA, 35.9 uA at
+ss_cold and 41.3 uA at ff_hot. One 304-cycle modulator run took 779 s of CPU
+at ss_cold and 685 s at tt in that run, with eight runs sharing eight cores,
+which is over the plan's 10 minutes. The whole `.ci/run` of that commit took about 18 minutes of wall time on 8 cores (its sign-off failed only on two pending rows of stretch rows, which were then removed).
+
+![Integrator outputs and bitstream at tt, half full scale](doc/modulator_tt.png)
+
+The plot shows the differential outputs of both integrators and the bitstream
+at tt for a DC input of half full scale, from the same run. The short spikes of
+x1 are the phase-2 transient, when the bottom plates of Cs1 jump to the
+reference before the first OTA has slewed.
+
+Rows still open are listed, with their reasons and best figures, in
+`signoff/pending`, which CI prints. The notes on design failures are in
+`doc/failures/`, the review of the plan and of its changes in
+`doc/design_review.rst`, and the changes themselves in `doc/plan_changes.rst`.
 
 ## Tools
 
