@@ -58,7 +58,7 @@ the first OTA are not built yet (see `signoff/pending`).
 
 ## Results
 
-All figures are from the schematic, in the sign-off run of commit 5532945
+All figures are from the schematic, in the sign-off run of commit ce6888d
 (`signoff run signoff/girdlesigma.toml`, run by `.ci/run` in a fresh clone),
 at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high)
 and ff_hot (ff, 1.98 V, 85 C, low). No block is drawn yet, so no figure comes
@@ -84,9 +84,10 @@ model are not measured yet.
 | Comparator wrong decisions (project row) | 0 | 0 | every corner | comparator |
 
 The supply current is 36.5 uA at tt against the plan's 37 uA, 35.9 uA at
-ss_cold and 41.3 uA at ff_hot. One 304-cycle modulator run took 779 s of CPU
-at ss_cold and 685 s at tt in that run, with eight runs sharing eight cores,
-which is over the plan's 10 minutes. The whole `.ci/run` of that commit took about 18 minutes of wall time on 8 cores (its sign-off failed only on two pending rows of stretch rows, which were then removed).
+ss_cold and 41.3 uA at ff_hot. One 304-cycle modulator run took 804 to 818 s
+of CPU at ss_cold and 724 s at tt in that run, with eight runs sharing eight
+cores, which is over the plan's 10 minutes. The whole `.ci/run` took 1099 s
+of wall time on 8 cores and ended with `SIGNOFF OPEN`.
 
 ![Integrator outputs and bitstream at tt, half full scale](doc/modulator_tt.png)
 
