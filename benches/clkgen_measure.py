@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from spicedata import SpiceDataError, column, read_table, report, run_dir  # noqa: E402
-from waveform import crossings  # noqa: E402
+from waveform import average, crossings  # noqa: E402
 
 SETTLE = 1.5e-6
 PERIODS = 6
@@ -113,20 +113,15 @@ def measure(table):
     if not gaps:
         raise SpiceDataError("no complete clock cycle to measure")
 
-    current = column(table, "i(vgen)")
     stop = rising[0] + PERIODS * (rising[1] - rising[0])
-    charge = 0.0
-    for index in range(1, len(waves.times)):
-        if rising[0] <= waves.times[index - 1] and waves.times[index] <= stop:
-            step = waves.times[index] - waves.times[index - 1]
-            charge += 0.5 * (current[index] + current[index - 1]) * step
+    current = average(waves.times, column(table, "i(vgen)"), rising[0], stop)
     return {
         "nonoverlap_ns": min(gaps) * 1e9,
         "delay_ns": max(delays) * 1e9,
         "early_ns": min(leads) * 1e9,
         "cmp_delay_ns": max(comparator_delays) * 1e9,
         "select_errors": select_errors,
-        "idd_ua": abs(charge) / (stop - rising[0]) * 1e6,
+        "idd_ua": abs(current) * 1e6,
     }
 
 
