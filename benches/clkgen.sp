@@ -16,13 +16,13 @@ xrstbuf rst_src 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
 xdut clk rst y p1 p1b p1e p1eb p2 p2b p2e p2eb clk_cmp dp2 dp2b dn2 dn2b vdd_gen 0 clkgen
 
 * load with the switches of both integrators and both common-mode loops
-* The estimate counts 32 units on p1, 24 on p1e and p2e, 19 on p2 and 6 on each of dp2 and dn2.
+* The estimate counts 32 units on p1, 24 on p1e and p2e, 19 on p2 and 18 on each of dp2 and dn2.
 xl1 level level p1 p1b vdd 0 tgate fingers=32
 xl1e level level p1e p1eb vdd 0 tgate fingers=24
 xl2 level level p2 p2b vdd 0 tgate fingers=19
 xl2e level level p2e p2eb vdd 0 tgate fingers=24
-xldp level level dp2 dp2b vdd 0 tgate fingers=6
-xldn level level dn2 dn2b vdd 0 tgate fingers=6
+xldp level level dp2 dp2b vdd 0 tgate fingers=18
+xldn level level dn2 dn2b vdd 0 tgate fingers=18
 
 * load the comparator clock with the comparator
 xcmp level level clk_cmp cmp_p cmp_n vdd 0 comparator

@@ -43,14 +43,16 @@ xtb0_p trimb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.2
 * Mid-rail switches take 8 fingers to settle Cs1 within a tenth of a phase at ss_cold.
 xinp inp botp p1s p1sb vdd vss tgate fingers=8
 xcalp vcm_s botp p1c p1cb vdd vss tgate fingers=8
-xrefpp refp botp dp2 dp2b vdd vss tgate
-xrefnp refn botp dn2 dn2b vdd vss tgate
+* Reference switches take 8 fingers, so both bottom plates present the same low
+* impedance when the top-plate switches open and their charge splits alike.
+xrefpp refp botp dp2 dp2b vdd vss tgate fingers=8
+xrefnp refn botp dn2 dn2b vdd vss tgate fingers=8
 
 * bottom plates, negative side
 xinn inn botn p1s p1sb vdd vss tgate fingers=8
 xcaln vcm_s botn p1c p1cb vdd vss tgate fingers=8
-xrefnn refn botn dp2 dp2b vdd vss tgate
-xrefpn refp botn dn2 dn2b vdd vss tgate
+xrefnn refn botn dp2 dp2b vdd vss tgate fingers=8
+xrefpn refp botn dn2 dn2b vdd vss tgate fingers=8
 
 * sampling capacitors and top plates
 xcsp topp botp cs1

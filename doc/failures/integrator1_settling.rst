@@ -70,3 +70,28 @@ switches, which see refp (1.3 V) on one side and refn (0.5 V) on the other
 and so present different impedances to the bottom plates. With the
 reference switches of integrator1 at four fingers in a probe copy, the error
 at ff_hot fell from 0.32% to 0.15%. The row is still missed at ff_hot.
+
+Reference switches
+------------------
+The differential kick at the read instant comes from the split of the
+top-plate switches' charge between the summing node and the bottom plate,
+and the bottom plate's impedance is that of its reference switch. A wider
+reference switch makes the two sides alike. Each attempt below is a
+``signoff sim signoff/girdlesigma.toml settling`` run on the schematic.
+
+=====================================================  ========  =========  ========
+Attempt                                                ff_hot    tt         ss_cold
+=====================================================  ========  =========  ========
+1 fingers per reference switch (as first drawn)        0.31%     0.079%     0.0066%
+4 fingers                                              0.15%     not run    not run
+8 fingers, select drivers unchanged                    0.053%    0.020%     0.0075%
+8 fingers, select drivers and gates twice as wide      0.045%    0.019%     0.0076%
+=====================================================  ========  =========  ========
+
+The reference switches of integrator1 now have 8 fingers. Each DAC select
+line (dp2, dn2) then drives 18 switch units instead of 6, so the select
+gates and drivers of the clock generator were made twice as wide and the
+clock generator's bench now loads each select line with 18 units. That bench
+gave a non-overlap of 6.5 ns at ff_hot (6.7 ns before), a delay of 23.7 ns at
+ss_cold (23.5 ns) and an early lead of 4.5 ns at ff_hot, with the clock
+generator's current at tt going from 5.2 to 5.7 uA.
