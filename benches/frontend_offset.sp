@@ -1,0 +1,88 @@
+first integrator offset in the calibration configuration
+* cal_short high, y alternating, trim stepped through codes after the drift window
+.param period={1/1.024e6} t0=20n
+.param first={t0+2*period}
+
+.include design/capacitor_arrays.sp
+.include design/integrator1.sp
+.include design/integrator2.sp
+
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+vbias_supply bias_supply 0 2.5
+ibias bias_supply ibias 1u
+vrefp refp_source 0 1.3
+vrefn refn_source 0 0.5
+rrefp refp_source refp 100
+rrefn refn_source refn 100
+vinp inp_source 0 0.9
+vinn inn_source 0 0.9
+rinp inp_source inp 1k
+rinn inn_source inn 1k
+
+* clock through a kit buffer, reset released in phase 1 of cycle 1
+vclk clk_source 0 pulse(0 {vdd} {t0} 2n 2n {period/2-2n} {period})
+xclkbuf clk_source 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
+vrst rst_source 0 pwl(0 {vdd} {t0+1.25*period} {vdd} {t0+1.25*period+2n} 0)
+rrst rst_source rst 1k
+vcal cal_source 0 {vdd}
+rcal cal_source cal_short 1k
+
+* decision alternating every cycle, so the reference adds nothing over two cycles
+vy y_source 0 pulse(0 {vdd} {t0+5n} 2n 2n {period-2n} {2*period})
+ry y_source y 1k
+
+* trim codes stepped in the hold phase of cycles 5 to 7, up to three slots a phase
+* Phase 1 holds x1 with no charge moving, so a code change settles within a
+* slot and the summing nodes show the offset of each code against code 16.
+* The slots hold 0, 31, 15 in cycle 5, then 17, 1, 2, then 4, 8, and every
+* phase 2 runs at code 16.
+.param slot={0.1*period} first_slot={0.17*period}
+.param sa0={t0+5*period+first_slot} sa1={sa0+slot} sa2={sa1+slot} sa3={sa2+slot}
+.param sb0={t0+6*period+first_slot} sb1={sb0+slot} sb2={sb1+slot} sb3={sb2+slot}
+.param sc0={t0+7*period+first_slot} sc1={sc0+slot} sc2={sc1+slot}
+.param edge=2n
+vtrim4 trim4_source 0 pwl(0 {vdd} {sa0} {vdd} {sa0+edge} 0 {sa1} 0 {sa1+edge} {vdd}
++ {sa2} {vdd} {sa2+edge} 0 {sa3} 0 {sa3+edge} {vdd} {sb1} {vdd} {sb1+edge} 0
++ {sb3} 0 {sb3+edge} {vdd} {sc0} {vdd} {sc0+edge} 0 {sc2} 0 {sc2+edge} {vdd})
+vtrim3 trim3_source 0 pwl(0 0 {sa1} 0 {sa1+edge} {vdd} {sa3} {vdd} {sa3+edge} 0
++ {sc1} 0 {sc1+edge} {vdd} {sc2} {vdd} {sc2+edge} 0)
+vtrim2 trim2_source 0 pwl(0 0 {sa1} 0 {sa1+edge} {vdd} {sa3} {vdd} {sa3+edge} 0
++ {sc0} 0 {sc0+edge} {vdd} {sc1} {vdd} {sc1+edge} 0)
+vtrim1 trim1_source 0 pwl(0 0 {sa1} 0 {sa1+edge} {vdd} {sa3} {vdd} {sa3+edge} 0
++ {sb2} 0 {sb2+edge} {vdd} {sb3} {vdd} {sb3+edge} 0)
+vtrim0 trim0_source 0 pwl(0 0 {sa1} 0 {sa1+edge} {vdd} {sa3} {vdd} {sa3+edge} 0
++ {sb0} 0 {sb0+edge} {vdd} {sb2} {vdd} {sb2+edge} 0)
+rtrim4 trim4_source trim4 1k
+rtrim3 trim3_source trim3 1k
+rtrim2 trim2_source trim2 1k
+rtrim1 trim1_source trim1 1k
+rtrim0 trim0_source trim0 1k
+
+xbias ibias refp refn vbn_tail1 vbn_tail2 vbn_casc vbp_casc vbp_dac vb_cm vcm_in vcm_out vcm
++ vdd 0 bias
+xclkgen clk rst y p1 p1b p1e p1eb p2 p2b p2e p2eb clk_cmp dp2 dp2b dn2 dn2b vdd 0 clkgen
+xint1 inp inn refp refn vcm vcm_in x1p x1n p1 p1b p1e p1eb p2 p2b p2e p2eb
++ dp2 dp2b dn2 dn2b rst cal_short vbn_tail1 vbn_casc vbp_casc vbp_dac vcm_out vb_cm
++ trim4 trim3 trim2 trim1 trim0 vdd 0 integrator1
+xint2 x1p x1n refp refn vcm vcm_in x2p x2n p1 p1b p1e p1eb p2 p2b p2e p2eb
++ dp2 dp2b dn2 dn2b rst vbn_tail2 vbn_casc vbp_casc vcm_out vb_cm vdd 0 integrator2
+ccmp_p x2p 0 20f
+ccmp_n x2n 0 20f
+
+* The offsets are tenths of a millivolt on nodes near 1 V, so the relative
+* tolerance is tightened threefold.
+.options reltol=3e-4
+
+* window start for the measurement script
+vfirst first 0 {first}
+
+.control
+save v(first) v(clk) v(x1p) v(x1n) v(xint1.sump) v(xint1.sumn)
+set wr_singlescale
+set wr_vecnames
+tran 10n 7.25u
+wrdata frontend_offset.txt v(first) v(clk) v(x1p) v(x1n) v(xint1.sump) v(xint1.sumn)
+rusage time
+.endc
+.end

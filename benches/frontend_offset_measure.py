@@ -1,0 +1,109 @@
+"""Input-referred offset of the first integrator and the reach of its trim"""
+
+import os
+import sys
+
+import spicedata
+import waveform
+
+CAPACITOR_RATIO = 2.0 / 10.0
+CODES = 32
+MID_CODE = 16
+
+# drift window: x1 read late in phase 1 of these cycles, integrations of 2 and 3
+DRIFT_FROM = 2
+DRIFT_TO = 4
+
+# trim slots in the hold phase: cycle, then the codes of its slots after code 16
+TRIM_SLOTS = {5: (0, 31, 15), 6: (17, 1, 2), 7: (4, 8)}
+FIRST_SLOT_SHARE = 0.17
+SLOT_SHARE = 0.1
+
+# x1 is read late in phase 1, each slot's summing nodes just ahead of its end
+X1_SHARE = 0.4
+AHEAD_S = 8e-9
+
+
+def cycle_starts(table):
+    time = spicedata.column(table, "time")
+    clock = spicedata.column(table, "v(clk)")
+    edges = waveform.crossings(time, clock, max(clock) / 2)
+    needed = max(TRIM_SLOTS) + 1
+    if len(edges) < needed:
+        raise waveform.WaveformError(f"{len(edges)} clock edges, need {needed}")
+    first = spicedata.column(table, "v(first)")[0]
+    if abs(edges[2] - first) > 20e-9:
+        raise waveform.WaveformError("clock edges do not line up with the bench's cycles")
+    return edges
+
+
+def differential(table, positive, negative, instant):
+    time = spicedata.column(table, "time")
+    return (waveform.value_at(time, spicedata.column(table, positive), instant)
+            - waveform.value_at(time, spicedata.column(table, negative), instant))
+
+
+def summing(table, instant):
+    return differential(table, "v(xint1.sump)", "v(xint1.sumn)", instant)
+
+
+def trim_shifts(table, edges, period):
+    """Summing-node move of each code against code 16 in the same hold phase"""
+    shifts = {}
+    for cycle, codes in TRIM_SLOTS.items():
+        ends = [edges[cycle] + (FIRST_SLOT_SHARE + SLOT_SHARE * slot) * period - AHEAD_S
+                for slot in range(len(codes) + 1)]
+        reference = summing(table, ends[0])
+        for code, instant in zip(codes, ends[1:]):
+            shifts.setdefault(code, []).append(summing(table, instant) - reference)
+    return {code: sum(values) / len(values) for code, values in shifts.items()}
+
+
+def spare_codes(offset, step):
+    """Codes between the cancelling code and the nearer end of the range
+
+    The step is read at the summing nodes. Referred to the input it is larger by
+    the top plates' parasitic capacitance over Cs1, so the count is on the safe side.
+    """
+    if step == 0:
+        raise waveform.WaveformError("trim does not move the offset")
+    cancelling = MID_CODE - offset / step
+    return min(cancelling, CODES - 1 - cancelling)
+
+
+def measure(table):
+    edges = cycle_starts(table)
+    period = (edges[DRIFT_TO] - edges[DRIFT_FROM]) / (DRIFT_TO - DRIFT_FROM)
+
+    drift = (differential(table, "v(x1p)", "v(x1n)", edges[DRIFT_TO] + X1_SHARE * period)
+             - differential(table, "v(x1p)", "v(x1n)", edges[DRIFT_FROM] + X1_SHARE * period))
+    offset = drift / ((DRIFT_TO - DRIFT_FROM) * CAPACITOR_RATIO)
+    ota = sum(summing(table, edges[cycle + 1] - AHEAD_S)
+              for cycle in range(DRIFT_FROM, DRIFT_TO)) / (DRIFT_TO - DRIFT_FROM)
+
+    shift = trim_shifts(table, edges, period)
+    step = (shift[31] - shift[0]) / (CODES - 1)
+    figures = {
+        "offset_mv": 1e3 * offset,
+        "ota_offset_mv": 1e3 * ota,
+        "switch_offset_mv": 1e3 * (offset - ota),
+        "trim_step_mv": 1e3 * abs(step),
+        "mid_step_mv": 1e3 * abs(shift[17] - shift[15]) / 2,
+        "range_low_mv": 1e3 * min(offset + shift[0], offset + shift[31]),
+        "range_high_mv": 1e3 * max(offset + shift[0], offset + shift[31]),
+        "spare_codes": spare_codes(offset, step),
+    }
+    for bit in range(4):
+        figures[f"bit{bit}_mv"] = 1e3 * abs(shift[1 << bit] - shift[0])
+    figures["bit4_mv"] = 1e3 * abs(shift[0])
+    return figures
+
+
+def main():
+    path = os.path.join(spicedata.run_dir(), "frontend_offset.txt")
+    print(f"reading {path}")
+    return spicedata.report("frontend_offset", lambda: measure(spicedata.read_table(path)))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
