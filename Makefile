@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 RUN := build/signoff/girdlesigma.sim.modulator/spec/modulator/$(CORNER)
 
-.PHONY: all modulator test tables design signoff ci clean
+.PHONY: all modulator test tables crossings design signoff ci clean
 
 all: test
 
@@ -20,6 +20,11 @@ test: design
 
 tables:
 	$(PYTHON) sizing/tables.py
+
+# block benches at the range crossings, outside CI
+CORES ?= 2
+crossings: design
+	$(PYTHON) benches/crossings.py --cores $(CORES)
 
 design: design/capacitor_arrays.sp
 
