@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 RUN := build/signoff/girdlesigma.sim.modulator/spec/modulator/$(CORNER)
 
-.PHONY: all modulator test tables design signoff ci clean
+.PHONY: all modulator test tables design layout layout-png signoff ci clean
 
 all: test
 
@@ -26,7 +26,20 @@ design: design/capacitor_arrays.sp
 design/capacitor_arrays.sp: design/capacitor_arrays.py
 	$(PYTHON) design/capacitor_arrays.py
 
-signoff: design
+layout: build/layout/ota1.gds
+
+build/layout/ota1.gds: layout/ota1.py
+	@mkdir -p build/layout
+	$(PYTHON) layout/ota1.py $@
+
+# the committed picture of the layout, drawn by KLayout
+layout-png: doc/ota1_layout.png
+
+doc/ota1_layout.png: build/layout/ota1.gds layout/plot_layout.py
+	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/ota1.gds -rd png=$@ \
+		-rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+signoff: design layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
