@@ -52,16 +52,4 @@ xtrim dp dn trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vbp
 
 * common-mode feedback
 xcmfb outp outn cmfb vcm_out vb_cm p1 p1b p2 p2b vdd vss cmfb
-
-* wire loads between blocks
-* estimate
-cwdp dp vss 5f
-* estimate
-cwdn dn vss 5f
-* estimate
-cwcmfb cmfb vss 5f
-* estimate
-cwoutp outp vss 5f
-* estimate
-cwoutn outn vss 5f
 .ends ota1
