@@ -82,6 +82,7 @@ def snap_down(value):
 class Drawing:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
+        self.fingers = []
 
     def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -154,6 +155,9 @@ class Segment:
         # gate fingers and one contacted bar for each run of equal gates
         bar0 = y1 + BAR_GAP
         contact_y = bar0 + BAR / 2
+        for index, (net, fx) in enumerate(fingers):
+            drawing.fingers.append((net, self.strips[index], self.strips[index + 1],
+                                    fx + l / 2, y0 + w / 2, w))
         runs = []
         for net, fx in fingers:
             drawing.box(POLY, fx, y0 - ENDCAP, fx + l, bar0)
@@ -207,7 +211,10 @@ def with_dummies(kind, width, length, gates, strips, supply):
 
 def finger_width(name):
     width, length, fingers = SIZES[name]
-    return snap(width / fingers), length, fingers
+    finger = snap(width / fingers)
+    if abs(finger * fingers - width) > 0.002 * width:
+        raise ValueError(f"{name}: {width} um does not split into {fingers} fingers on the grid")
+    return finger, length, fingers
 
 
 # --- Bands of devices ---------------------------------------------------------------
@@ -228,11 +235,11 @@ def band_segments():
     gates, strips = interleaved("ABBA" * (n // 2), {"A": "inp", "B": "inn"}, {"A": "dn", "B": "dp"}, "tail")
     bands.append(("n", "vss", with_dummies("n", w, l, gates, strips, "vss")))
 
-    # NMOS cascodes, mirrored
+    # NMOS cascodes, ABA
     w, l, n = finger_width("ncasc")
     segments = []
-    for drain, source in (("outp", "dp"), ("outn", "dn")):
-        segments += with_dummies("n", w, l, *alternating(n, "casc_gate", source, drain), "vss")
+    for drain, source, count in (("outp", "dp", n // 2), ("outn", "dn", n), ("outp", "dp", n // 2)):
+        segments += with_dummies("n", w, l, *alternating(count, "casc_gate", source, drain), "vss")
     bands.append(("n", "vss", segments))
 
     # trim DAC switches
@@ -241,10 +248,11 @@ def band_segments():
                 for bit in range(5)]
     bands.append(("p", "vdd", segments))
 
-    # trim DAC units and the cascode-gate source in a common-centroid pair of rows
+    # trim DAC units and the cascode-gate source in a common-centroid pair of rows,
+    # with the single units of bit 1 on one diagonal and bit 0 and the fixed unit on the other
     w, l, _ = finger_width("trim_unit")
     pairs = ["d4", "d3", "d4", "d2", "casc_gate", "d4", "d3", "d4"]
-    for ends, order in ((("d0", "dn"), pairs), (("d1", "d1"), pairs[::-1])):
+    for ends, order in ((("d1", "d0"), pairs), (("dn", "d1"), pairs[::-1])):
         drains = [ends[0]] + order + [ends[1]]
         strips = []
         for drain in drains[:-1]:
@@ -458,13 +466,13 @@ def build():
     draw_columns(drawing, tracks)
     library = gdstk.Library("ota1", unit=1e-6, precision=1e-9)
     library.add(drawing.cell)
-    return library
+    return library, drawing.fingers
 
 
 def main():
     if len(sys.argv) != 2:
         sys.exit("usage: ota1.py OUTPUT.gds")
-    library = build()
+    library, _ = build()
     library.write_gds(sys.argv[1])
     (x0, y0), (x1, y1) = library.cells[0].bounding_box()
     print(f"ota1: {x1 - x0:.2f} x {y1 - y0:.2f} um, written to {sys.argv[1]}")
