@@ -58,12 +58,12 @@ def test_trim_bits_centred_on_the_array(drawn):
         assert found == pytest.approx(middle, abs=1e-3)
 
 
-def test_broken_pattern_moves_the_centroid():
-    gates, strips = ota1_layout.interleaved("ABBBBAAA", {"A": "inp", "B": "inn"}, {"A": "dn", "B": "dp"}, "tail")
-    fingers = [(gate, strips[index], strips[index + 1], float(index), 0.0, 1.0)
-               for index, gate in enumerate(gates)]
+def test_side_by_side_pair_is_caught():
+    fingers = [("inp", "dn", "tail", 0.0, 0.0, 10.0), ("inp", "dn", "tail", 1.0, 0.0, 10.0),
+               ("inn", "dp", "tail", 2.0, 0.0, 10.0), ("inn", "dp", "tail", 3.0, 0.0, 10.0)]
     first = centroid(fingers_of(fingers, "inp", "dn", "tail"))
     second = centroid(fingers_of(fingers, "inn", "dp", "tail"))
+    assert first == pytest.approx((0.5, 0.0))
     assert first != pytest.approx(second, abs=1e-3)
 
 
