@@ -68,7 +68,9 @@ DUMMY_GAP = 0.3
 BAND_GAP = 0.6
 COLUMN = 0.4
 COLUMN_PITCH = 0.8
-CAP_PITCH = CAP_SIDE + 2.0
+CAP_PITCH = CAP_SIDE + 0.28 + 4.9
+CAP_ROW_GAP = 2.0
+CAP_X0 = 2.0
 
 
 def snap(value):
@@ -248,16 +250,16 @@ def band_segments():
                 for bit in range(5)]
     bands.append(("p", "vdd", segments))
 
-    # trim DAC units and the cascode-gate source in a common-centroid pair of rows,
-    # with the single units of bit 1 on one diagonal and bit 0 and the fixed unit on the other
+    # trim DAC units and the cascode-gate source in four rows, point-symmetric about
+    # the array's centre: one unit alone at a row's end, then pairs sharing a drain
     w, l, _ = finger_width("trim_unit")
-    pairs = ["d4", "d3", "d4", "d2", "casc_gate", "d4", "d3", "d4"]
-    for ends, order in ((("d1", "d0"), pairs), (("dn", "d1"), pairs[::-1])):
-        drains = [ends[0]] + order + [ends[1]]
-        strips = []
-        for drain in drains[:-1]:
-            strips += [drain, "vdd"]
-        strips.append(drains[-1])
+    for single, pairs, reverse in TRIM_ROWS:
+        strips = [single]
+        for drain in pairs:
+            strips += ["vdd", drain]
+        strips.append("vdd")
+        if reverse:
+            strips.reverse()
         gates = ["vbp_dac"] * (len(strips) - 1)
         bands.append(("p", "vdd", with_dummies("p", w, l, gates, strips, "vdd")))
 
@@ -291,6 +293,15 @@ def band_segments():
     return bands
 
 
+# trim DAC rows from the bottom: the single unit, the drains of the pairs, and
+# whether the row is mirrored; rows 3 and 2 are rows 0 and 1 turned about the centre
+TRIM_ROWS = [
+    ("d1", ["d4", "d3", "d4", "d2"], False),
+    ("d0", ["d4", "casc_gate", "d3", "d4"], True),
+    ("dn", ["d4", "casc_gate", "d3", "d4"], False),
+    ("d1", ["d4", "d3", "d4", "d2"], True),
+]
+
 # transmission gates of the CMFB: a, b, en, enb
 TGATES = [
     ("oap", "vcm_out", "p1", "p1b"), ("gap", "vb_cm", "p1", "p1b"),
@@ -303,7 +314,8 @@ TGATES = [
     ("obn", "outn", "p1", "p1b"), ("gbn", "cmfb", "p1", "p1b"),
 ]
 
-# MIM units of the CMFB in a row, top plate first; p and n sides share a centroid
+# MIM units of the CMFB, lower row then upper row, top plate first; the p and n
+# sides, and the two sense pairs, share a centroid
 CAPS = [("cmfb", "outp"), ("cmfb", "outn"), ("gap", "oap"), ("gan", "oan"),
         ("gbn", "obn"), ("gbp", "obp"), ("cmfb", "outn"), ("cmfb", "outp")]
 
@@ -393,42 +405,52 @@ def draw_band(drawing, kind, supply, segments, y_base, tracks):
 
 
 def draw_caps(drawing, y_base, tracks):
-    """Draw the MIM row above its met2 tracks; bottom-plate and top-plate tabs come down on met3"""
+    """Draw the MIM units in two rows above their met2 tracks; both plates come down to the tracks on met3"""
     nets = sorted({net for pair in CAPS for net in pair})
     track_y = {net: y_base + TRACK_PITCH / 2 + TRACK_PITCH * index for index, net in enumerate(nets)}
     tab_y0 = y_base + TRACK_PITCH * len(nets) + 0.5
-    capm_y0 = tab_y0 + 2.0
+    lower_y = tab_y0 + 2.0
+    upper_y = lower_y + CAP_SIDE + CAP_ROW_GAP
     reach = {}
-    x0 = 2.0
     for index, (top, bottom) in enumerate(CAPS):
-        cx = x0 + index * CAP_PITCH
-        drawing.box(CAPM, cx, capm_y0, cx + CAP_SIDE, capm_y0 + CAP_SIDE)
-        drawing.box(MET3, cx - 0.14, capm_y0 - 0.14, cx + CAP_SIDE + 0.14, capm_y0 + CAP_SIDE + 0.14)
+        column, row = index % 4, index // 4
+        lower_x = CAP_X0 + column * CAP_PITCH
+        if row == 0:
+            cx, cy = lower_x, lower_y
+            bottom_x = cx + 0.5
+            strap_x = cx + CAP_SIDE - 1.5
+            pad_y = tab_y0 - 0.4
+        else:
+            # the upper unit's tabs come down through the gap right of the lower unit,
+            # each 1.2 um from every bottom plate it does not belong to
+            gap = lower_x + CAP_SIDE + 0.14
+            cx, cy = gap + 0.9, upper_y
+            bottom_x = gap + 1.2 + 0.25
+            strap_x = gap + 1.2 + 0.5 + 1.2 + 0.4
+            pad_y = upper_y - 1.9
+        drawing.box(CAPM, cx, cy, cx + CAP_SIDE, cy + CAP_SIDE)
+        drawing.box(MET3, cx - 0.14, cy - 0.14, cx + CAP_SIDE + 0.14, cy + CAP_SIDE + 0.14)
 
         # top plate through a via3 array and a met4 strap
+        middle_x, middle_y = cx + CAP_SIDE / 2, cy + CAP_SIDE / 2
         for ix in range(4):
             for iy in range(4):
-                drawing.square(VIA3, cx + CAP_SIDE / 2 - 0.6 + 0.4 * ix, capm_y0 + CAP_SIDE / 2 - 0.6 + 0.4 * iy, 0.2)
-        drawing.box(MET4, cx + CAP_SIDE / 2 - 0.9, capm_y0 + CAP_SIDE / 2 - 0.9,
-                    cx + CAP_SIDE / 2 + 0.9, capm_y0 + CAP_SIDE / 2 + 0.9)
-        strap_x = cx + CAP_SIDE - 1.5
-        pad_y = tab_y0 - 0.4
-        drawing.box(MET4, strap_x - 0.5, pad_y - 0.4, strap_x + 0.5, capm_y0 + CAP_SIDE / 2 + 0.9)
-        drawing.box(MET4, strap_x - 0.5, capm_y0 + CAP_SIDE / 2 - 0.9, cx + CAP_SIDE / 2, capm_y0 + CAP_SIDE / 2 + 0.9)
+                drawing.square(VIA3, middle_x - 0.6 + 0.4 * ix, middle_y - 0.6 + 0.4 * iy, 0.2)
+        drawing.box(MET4, middle_x - 0.9, middle_y - 0.9, middle_x + 0.9, middle_y + 0.9)
+        drawing.box(MET4, strap_x - 0.5, pad_y - 0.4, strap_x + 0.5, middle_y + 0.9)
+        drawing.box(MET4, strap_x - 0.5, middle_y - 0.9, middle_x, middle_y + 0.9)
         for ix in (-0.2, 0.2):
             for iy in (-0.2, 0.2):
                 drawing.square(VIA3, strap_x + ix, pad_y + iy, 0.2)
 
         # tabs down to the tracks
-        for net, x, y1 in ((bottom, cx + 0.5, capm_y0), (top, strap_x, pad_y + 0.4)):
+        for net, x, half, y1 in ((bottom, bottom_x, 0.25, cy), (top, strap_x, 0.4, pad_y + 0.4)):
             y = track_y[net]
-            drawing.box(MET3, x - 0.25 if net == bottom else x - 0.4, y - 0.2,
-                        x + 0.25 if net == bottom else x + 0.4, y1)
+            drawing.box(MET3, x - half, y - 0.2, x + half, y1)
             drawing.square(VIA2, x, y, 0.2)
             reach.setdefault(net, []).append(x)
     for net, xs in reach.items():
         tracks.append((net, track_y[net], min(xs), max(xs)))
-    return capm_y0 + CAP_SIDE + 0.5, x0 + len(CAPS) * CAP_PITCH
 
 
 def draw_columns(drawing, tracks):

@@ -1,7 +1,6 @@
 # Picture of a layout, run by klayout -zz with -rd gds=, png= and lyp=
 import pya
 
-WIDTH = 900
 HEIGHT = 1100
 
 # load the layout with the kit's layer colours
@@ -19,5 +18,9 @@ for layer in view.each_layer():
     if layer.source_layer in (64, 93, 94, 95) and layer.source_datatype in (20, 44):
         layer.visible = False
 
-view.save_image(png, WIDTH, HEIGHT)
+# keep the layout's aspect ratio
+box = view.cellview(0).layout().top_cell().dbbox()
+width = int(HEIGHT * box.width() / box.height() * 1.05)
+view.zoom_fit()
+view.save_image(png, width, HEIGHT)
 print(f"wrote {png}")
