@@ -141,7 +141,7 @@ class Segment:
                 fingers.append((self.gates[index], x))
                 x += l
 
-        # contacts on every strip
+        # contact every strip
         stubs = []
         for net, centre in source_drain:
             rows = cut_centres(y0, y1, CUT_PITCH, 0.065)
@@ -154,7 +154,7 @@ class Segment:
                 drawing.square(MCON, centre, yc, CUT)
             stubs.append(("down", net, centre, mcons[-1] + CUT / 2 + 0.06))
 
-        # gate fingers and one contacted bar for each run of equal gates
+        # draw the fingers and one contacted bar for each run of equal gates
         bar0 = y1 + BAR_GAP
         contact_y = bar0 + BAR / 2
         for index, (net, fx) in enumerate(fingers):
@@ -225,33 +225,33 @@ def band_segments():
     """The rows of devices from bottom to top: (kind, supply, segments)"""
     bands = []
 
-    # tail and cascode-gate diode
+    # place the tail and the cascode-gate diode
     w, l, n = finger_width("tail")
     segments = with_dummies("n", w, l, *alternating(n, "vbn_tail", "vss", "tail"), "vss")
     wd, ld, _ = finger_width("casc_diode")
     segments.append(Segment("n", wd, ld, ["casc_gate"], ["tail", "casc_gate"]))
     bands.append(("n", "vss", segments))
 
-    # common-centroid input pair, ABBA with dummies
+    # interleave the input pair, ABBA with dummies
     w, l, n = finger_width("pair")
     gates, strips = interleaved("ABBA" * (n // 2), {"A": "inp", "B": "inn"}, {"A": "dn", "B": "dp"}, "tail")
     bands.append(("n", "vss", with_dummies("n", w, l, gates, strips, "vss")))
 
-    # NMOS cascodes, ABA
+    # split the NMOS cascodes, ABA
     w, l, n = finger_width("ncasc")
     segments = []
     for drain, source, count in (("outp", "dp", n // 2), ("outn", "dn", n), ("outp", "dp", n // 2)):
         segments += with_dummies("n", w, l, *alternating(count, "casc_gate", source, drain), "vss")
     bands.append(("n", "vss", segments))
 
-    # trim DAC switches
+    # place the trim DAC switches
     w, l, _ = finger_width("trim_switch")
     segments = [Segment("p", w, l, [f"trimb{bit}", f"trim{bit}"], ["dp", f"d{bit}", "dn"])
                 for bit in range(5)]
     bands.append(("p", "vdd", segments))
 
-    # trim DAC units and the cascode-gate source in four rows, point-symmetric about
-    # the array's centre: one unit alone at a row's end, then pairs sharing a drain
+    # array the trim DAC units and the cascode-gate source in four rows, point-symmetric
+    # about the centre, with one unit alone at a row's end and then pairs sharing a drain
     w, l, _ = finger_width("trim_unit")
     for single, pairs, reverse in TRIM_ROWS:
         strips = [single]
@@ -263,26 +263,26 @@ def band_segments():
         gates = ["vbp_dac"] * (len(strips) - 1)
         bands.append(("p", "vdd", with_dummies("p", w, l, gates, strips, "vdd")))
 
-    # PMOS cascodes, ABA
+    # split the PMOS cascodes, ABA
     w, l, n = finger_width("pcasc")
     segments = []
     for drain, source, count in (("outp", "lp", n // 2), ("outn", "ln", n), ("outp", "lp", n // 2)):
         segments += with_dummies("p", w, l, *alternating(count, "vbp_casc", source, drain), "vdd")
     bands.append(("p", "vdd", segments))
 
-    # lower devices of the composite loads, ABA
+    # split the lower devices of the composite loads, ABA
     w, l, n = finger_width("load_lower")
     segments = []
     for drain, source, count in (("lp", "map", n // 2), ("ln", "man", n), ("lp", "map", n // 2)):
         segments += with_dummies("p", w, l, *alternating(count, "cmfb", source, drain), "vdd")
     bands.append(("p", "vdd", segments))
 
-    # upper devices of the composite loads, ABBA sharing vdd
+    # interleave the upper devices of the composite loads, ABBA sharing vdd
     w, l, n = finger_width("load_upper")
     gates, strips = interleaved("ABBA" * (n // 2), {"A": "cmfb", "B": "cmfb"}, {"A": "map", "B": "man"}, "vdd")
     bands.append(("p", "vdd", with_dummies("p", w, l, gates, strips, "vdd")))
 
-    # CMFB switches, the pfet and nfet halves of each transmission gate
+    # place the CMFB switches, the pfet and nfet halves of each transmission gate
     for kind, supply, size, index in (("p", "vdd", "tgate_p", 3), ("n", "vss", "tgate_n", 2)):
         w, l, n = finger_width(size)
         segments = []
@@ -356,7 +356,7 @@ def draw_band(drawing, kind, supply, segments, y_base, tracks):
     ring_y1 = inner_y1 + RING
     up_y = {net: ring_y1 + 0.45 + TRACK_PITCH * index for index, net in enumerate(up)}
 
-    # implant over the devices, opposite implant and taps in the ring
+    # implant the devices, and ring them with taps of the opposite implant
     device_implant, tap_implant = (NSDM, PSDM) if kind == "n" else (PSDM, NSDM)
     drawing.box(device_implant, inner_x0 + RING_MARGIN - 0.125, diff_y0 - 0.125,
                 diff_x1 + 0.125, diff_top + 0.125)
@@ -372,7 +372,7 @@ def draw_band(drawing, kind, supply, segments, y_base, tracks):
     if kind == "p":
         drawing.box(NWELL, outer[0] - 0.18, outer[1] - 0.18, outer[2] + 0.18, outer[3] + 0.18)
 
-    # ring contacts, li along the ring's centre line
+    # contact the ring, with li along its centre line
     mid = RING / 2
     for y in (ring_y0 + mid, inner_y1 + mid):
         for xc in cut_centres(outer[0], outer[2], CUT_PITCH, 0.12):
@@ -387,7 +387,7 @@ def draw_band(drawing, kind, supply, segments, y_base, tracks):
         drawing.square(MCON, x, y, CUT)
         stubs.append(("down", supply, x, y + CUT / 2 + 0.06))
 
-    # stubs to the tracks
+    # run stubs to the tracks
     reach = {}
     for direction, net, x, end in stubs:
         if direction == "down":
@@ -431,7 +431,7 @@ def draw_caps(drawing, y_base, tracks):
         drawing.box(CAPM, cx, cy, cx + CAP_SIDE, cy + CAP_SIDE)
         drawing.box(MET3, cx - 0.14, cy - 0.14, cx + CAP_SIDE + 0.14, cy + CAP_SIDE + 0.14)
 
-        # top plate through a via3 array and a met4 strap
+        # lift the top plate through a via3 array onto a met4 strap
         middle_x, middle_y = cx + CAP_SIDE / 2, cy + CAP_SIDE / 2
         for ix in range(4):
             for iy in range(4):
@@ -443,7 +443,7 @@ def draw_caps(drawing, y_base, tracks):
             for iy in (-0.2, 0.2):
                 drawing.square(VIA3, strap_x + ix, pad_y + iy, 0.2)
 
-        # tabs down to the tracks
+        # drop both tabs to the tracks
         for net, x, half, y1 in ((bottom, bottom_x, 0.25, cy), (top, strap_x, 0.4, pad_y + 0.4)):
             y = track_y[net]
             drawing.box(MET3, x - half, y - 0.2, x + half, y1)
