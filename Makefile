@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 RUN := build/signoff/girdlesigma.sim.modulator/spec/modulator/$(CORNER)
 
-.PHONY: all modulator test tables design signoff ci clean
+.PHONY: all modulator test tables sizing-report design signoff ci clean
 
 all: test
 
@@ -20,6 +20,10 @@ test: design
 
 tables:
 	$(PYTHON) sizing/tables.py
+
+# every IC label beside the IC that the tables give at the tt operating point
+sizing-report: design
+	$(PYTHON) sizing/report.py
 
 design: design/capacitor_arrays.sp
 

@@ -2,17 +2,17 @@
 .subckt bias ibias refp refn vbn_tail1 vbn_tail2 vbn_casc vbp_casc vbp_dac vb_cm vcm_in vcm_out vcm_s vdd vss
 
 * master diode on the bench current, 1 uA
-* IC 0.45, L 2
+* IC 0.37, L 2
 xm0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * NMOS sinks from the master
-* IC 0.45, L 2
+* IC 0.33, L 2
 xnpm pm ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* IC 0.45, L 2
+* IC 0.32, L 2
 xnpc vbp_casc ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* IC 0.45, L 2
+* IC 0.33, L 2
 xncm vb_cm ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* IC 0.4, L 2
+* IC 0.31, L 2
 xndac vbp_dac ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS master and its sources, 0.5 uA a unit
@@ -28,20 +28,20 @@ xpin replica pm vdd vdd sky130_fd_pr__pfet_01v8 w=14.7 l=2 ad=4.26 as=4.26 pd=29
 xpnc vbn_casc pm vdd vdd sky130_fd_pr__pfet_01v8 w=14.7 l=2 ad=4.26 as=4.26 pd=29.98 ps=29.98
 
 * input common mode: pair replica over a 200 mV drop
-* IC 0.55, L 2.5
+* IC 0.42, L 2.5
 xrin replica replica sin vss sky130_fd_pr__nfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrs1 sin rs vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrs2 rs vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 
 * Tail references: the pair replica cascodes each tail replica, whose gate
 * is taken from the top of the stack, so the replica sees the tail's 200 mV.
-* IC 0.55, L 2.5
+* IC 0.42, L 2.5
 xct1 vbn_tail1 replica st1 vss sky130_fd_pr__nfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* IC 0.45, L 1
+* IC 0.35, L 1
 xrt1 st1 vbn_tail1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* IC 0.55, L 2.5
+* IC 0.42, L 2.5
 xct2 vbn_tail2 replica st2 vss sky130_fd_pr__nfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* IC 0.45, L 1
+* IC 0.35, L 1
 xrt2 st2 vbn_tail2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vcm_in buffer
@@ -50,15 +50,15 @@ xrt2 st2 vbn_tail2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.
 * The decoupling capacitor is the dominant pole of this buffer, so a resistor
 * across the first stage's mirror holds that stage to a gain of about 3 and
 * keeps its own pole above the crossover.
-* IC 0.45, L 2
+* IC 0.30, L 2
 xnbt buffer_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* IC 0.25, L 2.5
+* IC 0.19, L 2.5
 xbpa buffer_mirror vcm_in buffer_tail vss sky130_fd_pr__nfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* IC 0.25, L 2.5
+* IC 0.19, L 2.5
 xbpb buffer_stage replica buffer_tail vss sky130_fd_pr__nfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* IC 0.15, L 0.5
+* IC 0.38, L 0.5
 xbma buffer_mirror buffer_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* IC 0.15, L 0.5
+* IC 0.38, L 0.5
 xbmb buffer_stage buffer_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * first-stage load resistor, about 2 MOhm
 xbr1 buffer_stage br1 vss sky130_fd_pr__res_high_po w=0.35 l=200
@@ -75,23 +75,23 @@ xbr11 br10 br11 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xbr12 br11 buffer_mirror vss sky130_fd_pr__res_high_po w=0.35 l=200
 
 * output stage, 6 mirror units against 3 sinks
-* IC 0.15, L 0.5
+* IC 0.42, L 0.5
 xbo1 vcm_in buffer_stage vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* IC 0.15, L 0.5
+* IC 0.42, L 0.5
 xbo2 vcm_in buffer_stage vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* IC 0.15, L 0.5
+* IC 0.42, L 0.5
 xbo3 vcm_in buffer_stage vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* IC 0.15, L 0.5
+* IC 0.42, L 0.5
 xbo4 vcm_in buffer_stage vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* IC 0.15, L 0.5
+* IC 0.42, L 0.5
 xbo5 vcm_in buffer_stage vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* IC 0.15, L 0.5
+* IC 0.42, L 0.5
 xbo6 vcm_in buffer_stage vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* IC 0.45, L 2
+* IC 0.33, L 2
 xbs1 vcm_in ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* IC 0.45, L 2
+* IC 0.33, L 2
 xbs2 vcm_in ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* IC 0.45, L 2
+* IC 0.33, L 2
 xbs3 vcm_in ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * decoupling, 20 pF
@@ -113,7 +113,7 @@ xcd14 vcm_in vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcd15 vcm_in vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * NMOS cascode gate: cascode replica over the pair drain's 400 mV
-* IC 0.9, L 0.5
+* IC 0.70, L 0.5
 xrnc vbn_casc vbn_casc snc vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xrn1 snc rn1 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrn2 rn1 rn2 vss sky130_fd_pr__res_high_po w=0.35 l=200

@@ -3,19 +3,19 @@
 + trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 p1 p1b p2 p2b vdd vss
 
 * tail, 20 uA
-* IC 0.45, L 1
+* IC 0.39, L 1
 xtail tail vbn_tail vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * input pair, 200 um^2 of gate each for flicker
-* IC 0.55, L 2.5
+* IC 0.46, L 2.5
 xinp dn inp tail vss sky130_fd_pr__nfet_01v8 w=80 l=2.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* IC 0.55, L 2.5
+* IC 0.46, L 2.5
 xinn dp inn tail vss sky130_fd_pr__nfet_01v8 w=80 l=2.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * NMOS cascodes
-* IC 1.0, L 0.5
+* IC 0.74, L 0.5
 xcnp outp casc_gate dp vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.47 as=2.47 pd=17.58 ps=17.58
-* IC 1.0, L 0.5
+* IC 0.74, L 0.5
 xcnn outn casc_gate dn vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.47 as=2.47 pd=17.58 ps=17.58
 
 * PMOS cascodes
@@ -29,13 +29,13 @@ xcpn outn vbp_casc ln vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=
 * Applications using Inversion Coefficient Methodology", section 3.
 * Each device has 18 fingers of the bias replica's width, so vb_cm matches
 * the gate voltage they need (narrow pfet_01v8 shifts Vth by 40 mV).
-* upper devices in triode, L 1
-* lower devices IC 0.7, L 0.5
+* upper device in triode, L 1
 xlap map cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=42.3 l=1 nf=18 ad=12.26 as=12.26 pd=95.04 ps=95.04
+* lower device, IC 0.7, L 0.5
 xlbp lp cmfb map vdd sky130_fd_pr__pfet_01v8 w=42.3 l=0.5 nf=18 ad=12.26 as=12.26 pd=95.04 ps=95.04
-* upper devices in triode, L 1
-* lower devices IC 0.7, L 0.5
+* upper device in triode, L 1
 xlan man cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=42.3 l=1 nf=18 ad=12.26 as=12.26 pd=95.04 ps=95.04
+* lower device, IC 0.7, L 0.5
 xlbn ln cmfb man vdd sky130_fd_pr__pfet_01v8 w=42.3 l=0.5 nf=18 ad=12.26 as=12.26 pd=95.04 ps=95.04
 
 * NMOS cascode gate, one diode above the tail

@@ -2,19 +2,19 @@
 .subckt ota2 inp inn outp outn cmfb vbn_tail vbn_casc vbp_casc vcm_out vb_cm p1 p1b p2 p2b vdd vss
 
 * tail, 4 uA
-* IC 0.45, L 1
+* IC 0.39, L 1
 xtail tail vbn_tail vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * input pair, at the current density of the first OTA's pair
-* IC 0.55, L 2.5
+* IC 0.46, L 2.5
 xinp dn inp tail vss sky130_fd_pr__nfet_01v8 w=18 l=2.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
-* IC 0.55, L 2.5
+* IC 0.46, L 2.5
 xinn dp inn tail vss sky130_fd_pr__nfet_01v8 w=18 l=2.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * NMOS cascodes
-* IC 1.0, L 0.5
+* IC 0.87, L 0.5
 xcnp outp vbn_casc dp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* IC 1.0, L 0.5
+* IC 0.87, L 0.5
 xcnn outn vbn_casc dn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS cascodes
@@ -24,13 +24,13 @@ xcpp outp vbp_casc lp vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.18 as=2.18 pd
 xcpn outn vbp_casc ln vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.58 ps=15.58
 
 * self-cascode loads, 5 fingers a side of the bias replica's width
-* upper devices in triode, L 1
-* lower devices IC 0.7, L 0.5
+* upper device in triode, L 1
 xlap map cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=11.75 l=1 nf=5 ad=3.405 as=3.405 pd=26.4 ps=26.4
+* lower device, IC 0.7, L 0.5
 xlbp lp cmfb map vdd sky130_fd_pr__pfet_01v8 w=11.75 l=0.5 nf=5 ad=3.405 as=3.405 pd=26.4 ps=26.4
-* upper devices in triode, L 1
-* lower devices IC 0.7, L 0.5
+* upper device in triode, L 1
 xlan man cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=11.75 l=1 nf=5 ad=3.405 as=3.405 pd=26.4 ps=26.4
+* lower device, IC 0.7, L 0.5
 xlbn ln cmfb man vdd sky130_fd_pr__pfet_01v8 w=11.75 l=0.5 nf=5 ad=3.405 as=3.405 pd=26.4 ps=26.4
 
 * common-mode feedback

@@ -17,8 +17,7 @@ SQUARE_LAW = -0.5
 SQUARE_LAW_BAND = 0.05
 MINIMUM_POINTS = 5
 
-# log slopes that mark moderate inversion and a flat plateau
-MODERATE_SLOPE = 0.25
+# log slope of gm/ID that counts as flat
 FLAT_SLOPE = 0.03
 
 
@@ -59,25 +58,22 @@ def log_slope(current, efficiency):
 
 
 def plateau(current, efficiency):
-    """Weak-inversion plateau of gm/ID and the index where it is taken.
+    """Weak-inversion plateau of gm/ID and the index where it ends.
 
-    Coming down from moderate inversion, the plateau is where the log slope
-    stops flattening. A device with one subthreshold branch flattens all the
-    way down, so that is the largest gm/ID. The kit's pfet shows a second,
-    steeper branch below a shoulder that carries only picoamperes, so its
-    plateau is the shoulder.
+    The plateau is the flat low-current end of the sweep. The kit's pfet has
+    a second, nearly flat shoulder in moderate inversion (gm/ID about 17 at
+    10 to 80 nA a square), which must not be taken for it. Its slope factor
+    would be 2.2, while the body effect of the same device gives 1.25, as it
+    does for the nfet.
     """
     slope = numpy.abs(log_slope(current, efficiency))
-    moderate = numpy.nonzero(slope <= MODERATE_SLOPE)[0]
-    if moderate.size == 0:
-        raise SweepError("gm/ID never flattens, the sweep misses weak inversion")
-    index = int(moderate[-1])
-    while index > 0 and slope[index - 1] <= slope[index]:
-        index -= 1
-    if slope[index] > FLAT_SLOPE:
-        raise SweepError(f"gm/ID still slopes by {slope[index]:.3f} at the low end, "
-                         "the sweep misses weak inversion")
-    return float(efficiency[index]), index
+    if numpy.any(slope[:MINIMUM_POINTS] > FLAT_SLOPE):
+        raise SweepError(f"gm/ID still slopes by {slope[:MINIMUM_POINTS].max():.3f} "
+                         "at the low end, the sweep misses weak inversion")
+    index = MINIMUM_POINTS
+    while index < len(slope) and slope[index] <= FLAT_SLOPE:
+        index += 1
+    return float(numpy.mean(efficiency[:MINIMUM_POINTS])), index
 
 
 def strong_asymptote(current, efficiency, start):

@@ -14,10 +14,17 @@ DRAIN = 0.9
 SUPPLY = 1.8
 STEP = 0.002
 
+# The short pfet leaks in weak inversion at zero gate drive, so the sweep
+# starts below it to reach the flat end of gm/ID.
+START = -0.4
+
 LENGTHS = {
-    "nfet_01v8": [0.15, 0.25, 0.5, 1.0, 2.0, 4.0],
-    "pfet_01v8": [0.15, 0.35, 0.5, 1.0, 2.0, 4.0],
+    "nfet_01v8": [0.15, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0],
+    "pfet_01v8": [0.15, 0.35, 0.5, 1.0, 2.0, 4.0, 8.0],
 }
+
+# the kit's own start-up settings, which signoff runs with too
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 QUANTITIES = ["id", "gm", "gds", "cgg", "cgso", "cgdo", "cgbo"]
 
@@ -65,7 +72,7 @@ def deck(device):
     saved = [f"{instance(device, index)}[{name}]"
              for index in range(len(LENGTHS[device])) for name in QUANTITIES]
     lines.append("save g s " + " ".join(saved))
-    lines.append(f"dc {source} 0 {SUPPLY} {STEP}")
+    lines.append(f"dc {source} {START:g} {SUPPLY} {STEP}")
     lines.append(f"let vgs = {sweep}")
     for index, length in enumerate(LENGTHS[device]):
         for name in QUANTITIES:
@@ -77,7 +84,7 @@ def deck(device):
 
 def run(devices=tuple(LENGTHS)):
     OUTPUT.mkdir(parents=True, exist_ok=True)
-    (OUTPUT / ".spiceinit").write_text("set num_threads=1\n")
+    (OUTPUT / ".spiceinit").write_text(SPICEINIT)
 
     # start both sweeps together, one thread each
     jobs = []

@@ -66,15 +66,25 @@ def test_ispec_follows_the_curve():
     assert close(high["ispec"] / low["ispec"], 4.0)
 
 
-def test_shoulder_below_steeper_branch():
-    # add a steeper branch at picoamperes, as the kit's pfet shows
+def test_shoulder_in_moderate_inversion_skipped():
+    # flatten gm/ID into a shoulder near IC 0.05, as the kit's pfet shows
     specific = 1e-6
-    current, gm = ekv_sweep(specific, 2.2, lowest=1e-8)
-    hump = 1 + 0.78 / (1 + (current / (1e-5 * specific)) ** 2)
-    result = ispec.extract(current, gm * hump, 10.0, 1.0)
-    print(f"I_spec {result['ispec']:.4g} (true {specific:.4g}), n {result['n']:.4f} (true 2.2)")
+    current, gm = ekv_sweep(specific, 1.25, lowest=1e-6)
+    shoulder = 1 - 0.4 * numpy.exp(-numpy.log10(current / (0.05 * specific)) ** 2 / 0.5)
+    result = ispec.extract(current, gm * shoulder, 10.0, 1.0)
+    print(f"I_spec {result['ispec']:.4g} (true {specific:.4g}), n {result['n']:.4f} (true 1.25)")
     assert close(result["ispec"], specific)
-    assert close(result["n"], 2.2, 0.01)
+    assert close(result["n"], 1.25, 0.01)
+
+
+def test_committed_slope_factors_near_body_effect():
+    # the body effect gives n of about 1.25 for both devices at tt
+    lines = (ROOT / "sizing" / "tables" / "ispec.csv").read_text().splitlines()
+    rows = [line.split(",") for line in lines if line.startswith(("nfet_01v8,", "pfet_01v8,"))]
+    assert len(rows) >= 12
+    for device, length, _, slope_factor in rows:
+        print(f"{device} L {length}: n {slope_factor}")
+        assert 1.15 < float(slope_factor) < 1.5
 
 
 def test_sweep_file_recovered(tmp_path):
