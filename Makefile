@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 RUN := build/signoff/girdlesigma.sim.modulator/spec/modulator/$(CORNER)
 
-.PHONY: all modulator test tables crossings design layout layout-png signoff ci clean
+.PHONY: all modulator test tables sizing-report crossings design layout layout-png signoff ci clean
 
 all: test
 
@@ -25,6 +25,10 @@ tables:
 CORES ?= 2
 crossings: design
 	$(PYTHON) benches/crossings.py --cores $(CORES)
+
+# every IC label beside the IC that the tables give at the tt operating point
+sizing-report: design
+	$(PYTHON) sizing/report.py
 
 design: design/capacitor_arrays.sp
 
