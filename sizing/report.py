@@ -21,11 +21,12 @@ TOLERANCE = 0.10
 # each labelled block and its instance in the operating-point deck
 BLOCKS = {
     "bias": "xbias",
+    "vcm_buffer": "xbias.xbuffer",
     "ota1": "xota1",
     "trimdac": "xota1.xtrim",
     "ota2": "xota2",
 }
-INCLUDES = ["capacitor_arrays", "tgate", "cmfb", "trimdac", "ota1", "ota2", "bias"]
+INCLUDES = ["capacitor_arrays", "tgate", "cmfb", "trimdac", "ota1", "ota2", "vcm_buffer", "bias"]
 
 LABEL = re.compile(r"\bIC (\d+(?:\.\d+)?)\b[^,]*, L (\d+(?:\.\d+)?)")
 DEVICE = re.compile(r"^(x\S+)\s+(?:\S+\s+){4}sky130_fd_pr__([np]fet)_01v8\s+(.*)$")

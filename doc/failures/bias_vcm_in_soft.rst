@@ -97,3 +97,28 @@ within a bit or two of each other and well inside the 2% limit.
 The buffer's offset adds to vcm_in directly. It was not simulated with
 mismatch. The pair has 10 um^2 of gate a side and the mirror 1 um^2, so
 expect a few mV.
+
+Loop-gain bench
+---------------
+The buffer is now its own subcircuit (vcm_buffer), with its feedback gate on
+a port that the bias distributor ties to the output, so that the
+``vcm_buffer_loop`` bench can break the loop there by double injection. The
+bench runs two copies of the buffer beside the bias distributor, loaded with
+its 20 pF decoupling, the top-plate switches of both integrators with their
+sampling capacitors, and 20 fF of wiring. In phase 1 the switches are closed
+and in phase 2 they are open. Schematic runs of that bench give:
+
+=========  ===============  ===============  ===============
+Corner     phase margin     crossover        loop gain at 1 Hz
+=========  ===============  ===============  ===============
+tt         70.4 deg         0.90 MHz         51.4 dB
+ss_cold    63.1 deg         1.10 MHz         53.6 dB
+ff_hot     75.4 deg         0.78 MHz         49.4 dB
+=========  ===============  ===============  ===============
+
+Phase 2, with the top plates off the node, is the lower margin at every
+corner (phase 1 gives 74.6, 68.6 and 78.8 deg). A check of the phase-2 copy
+at ss_cold with the loop opened through 1 GH and driven through 1 F instead
+gave 63.1 deg at 1.11 MHz. The scratch deck's 58.9 deg at ss_cold was taken
+with a DC load current on the output, which the bench does not apply,
+because the top plates take no mean current in a settled cycle.
