@@ -171,3 +171,64 @@ ota1 no margin at -0.25 V of swing at ss_cold; a supply step moves vcm_out but
 not vcm_in; the 20 pF decoupling capacitor may slow the start-up if vcm_in is
 pulled high during the ramp; and the four diode units of ota1's cascode gate
 come from vbp_dac but are not part of the trim DAC's 32.
+
+Review of the first cut
+-----------------------
+
+The landed sign-off runs of the first transistor cut were read back, saved
+waveforms included, and five faults were found in the circuit as built. The
+table keeps them with their state. Rows whose fix is not built yet stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 18
+     - At ss_cold the decision latch changed state at the falling clock edge,
+       0.1 to 0.7 ns after it and long before the comparator's own clock, in 4 to
+       5 of the 256 counted cycles against a steady x2 of 29 to 108 mV. The DAC
+       then used the flipped bit.
+     - serious
+     - None yet. It was not settled whether the circuit or the step control
+       flips the latch.
+     - Pending (``modulator-decision-flip``). The bitstream rows are met at every
+       corner.
+   * - 19
+     - One 304-cycle modulator run took 500 to 600 s of analysis time, and CI may
+       run on 2 cores within 120 minutes.
+     - serious
+     - None yet. CI prints its total CPU time at its end.
+     - Pending (``modulator-cpu-time``). The CI log gives each run's time.
+   * - 20
+     - The first integrator's settling error at the worst step was 0.31% at
+       ff_hot against 0.1%. The top-plate switches' charge split unequally
+       because the bottom plates' reference switches present different
+       impedances at refp and refn.
+     - serious
+     - The reference switches of integrator1 have 8 fingers and the DAC select
+       gates and drivers are twice as wide (see the note on the first
+       integrator's settling).
+     - Row ``integrator1_settling`` at every corner, and the clock generator's
+       rows with 18 switch units on each select line.
+   * - 21
+     - The IC labels of the OTAs and the bias distributor disagreed with the
+       committed sizing tables, because the pfet's technology current was taken
+       from a moderate-inversion shoulder of its gm/ID curve.
+     - minor
+     - The extraction takes the flat low-current end of the sweep, the tables
+       were regenerated and every label now lies within 10% of its table value.
+     - ``make sizing-report``, and the sizing tests against the old extraction.
+   * - 22
+     - The vcm_in buffer had no committed stability check, and ota2's pair can run
+       in triode for a few cycles after reset at 1.98 V.
+     - minor
+     - The buffer is its own subcircuit with a loop bench. ota2 is not changed
+       yet.
+     - Row ``vcm_buffer_phase_margin`` at every corner. ota2 after reset is
+       pending (``ota2-reset-triode``).
