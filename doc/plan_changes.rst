@@ -62,3 +62,27 @@ Common-mode feedback
 
 Each CMFB has two refresh sets working in opposite phases, so both outputs carry
 the same load in both phases and the common mode is corrected twice a cycle.
+
+Reference switches and DAC select lines
+---------------------------------------
+
+The reference switches of integrator1 have 8 fingers, so that both bottom
+plates of Cs1 present the same low impedance when the top-plate switches open.
+Each DAC select line then drives 18 switch units, and its gates and drivers
+in the clock generator are twice as wide. The clock generator takes 5.7 uA at
+tt in its own bench.
+
+vcm_in buffer
+-------------
+
+The vcm_in buffer is its own subcircuit, ``vcm_buffer``, instantiated by the
+bias distributor with its feedback gate tied to its output. The gate is a port
+so that the loop bench can break the loop.
+
+First OTA as drawn
+------------------
+
+ota1 is drawn with its CMFB and trim DAC as one cell, and its estimated wire
+loads are gone from the schematic. Every bench that uses ota1 simulates the
+extracted netlist, which has about 1.5 pF of wiring capacitance, most of it on
+the supplies.
