@@ -62,12 +62,12 @@ schematics. The real-number model and the calibration logic are not built yet
 
 ## Results
 
-All figures are from the schematic, in the sign-off run of commit ce6888d
-(`signoff run signoff/girdlesigma.toml`, run by `.ci/run` in a fresh clone),
-at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high)
-and ff_hot (ff, 1.98 V, 85 C, low). No block is drawn yet, so no figure comes
-from an extracted layout, and the rows that the specification holds on the
-model are not measured yet.
+The table below is from the sign-off run of commit ce6888d (`signoff run
+signoff/girdlesigma.toml`, run by `.ci/run` in a fresh clone), on the
+schematic, before ota1 was drawn, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+-40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The
+rows that the specification holds on the model are not measured yet. The
+figures measured since then follow it.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
@@ -92,6 +92,43 @@ ss_cold and 41.3 uA at ff_hot. One 304-cycle modulator run took 804 to 818 s
 of CPU at ss_cold and 724 s at tt in that run, with eight runs sharing eight
 cores, which is over the plan's 10 minutes. The whole `.ci/run` took 1099 s
 of wall time on 8 cores and ended with `SIGNOFF OPEN`.
+
+Figures measured since, each by `signoff sim signoff/girdlesigma.toml BENCH`
+(or `signoff/ota1.toml`) at the corner given. "Extracted" means ota1's
+extracted layout with the other blocks on their schematics.
+
+| Figure | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| First OTA DC gain (dB), ota1_gain | 76.39 (75.77) | 75.03 (74.68) | 75.82 (75.21) | extracted (schematic) |
+| First OTA phase margin (deg), ota1_loop | 76.33 (76.95) | 76.79 (78.02) | 75.98 (76.59) | extracted (schematic) |
+| First OTA current (uA), ota1_gain | 19.69 | 20.08 | 20.26 | extracted |
+| First integrator settling error (%), limit 0.1 | 0.019 | 0.0076 | 0.045 (0.024 extracted) | schematic |
+| vcm_in buffer phase margin (deg), limit 55 | 70.4 | 63.1 | 75.4 | schematic |
+| Clock non-overlap (ns) / delay (ns) / early lead (ns) | 8.6 / 16.4 / 5.9 | 12.3 / 23.7 / 8.6 | 6.5 / 12.7 / 4.5 | schematic |
+
+ota1 covers 96.4 by 189.9 um (18,300 um^2) and carries 1486 fF of extracted
+wiring capacitance, 540 fF of it on vdd and 576 fF on vss.
+
+The front end's offset in its calibration configuration (`frontend_offset`,
+cal_short high, trim at code 16) and the comparator's offset
+(`comparator_offset`) were run over 30 mismatch samples at 1.62 V at each
+corner, on the schematic with ota1 not yet drawn (`signoff sim
+signoff/girdlesigma.toml frontend_offset comparator_offset`, output folder
+build/mismatch). The offset is input-referred. Its OTA part is read at the
+summing nodes, and the rest comes from the switches' charge and the top
+plates' parasitic capacitance.
+
+| Corner | Offset mean / sigma / worst (mV) | OTA part sigma (mV) | Trim step, mean and span (mV) | Range, least reach (mV) | Least spare codes | Comparator offset sigma / worst (mV) |
+|---|---|---|---|---|---|---|
+| tt | -0.03 / 0.93 / -2.36 | 0.79 | 0.99 (0.85 to 1.20) | -11.0 to +12.4 | 12.6 | 3.60 / -9.14 |
+| ss_cold | -0.07 / 1.22 / -2.90 | 0.76 | 0.71 (0.60 to 0.89) | -7.1 to +7.9 | 11.5 | 3.49 / -8.85 |
+| ff_hot | -0.33 / 1.52 / -3.62 | 0.80 | 1.24 (1.10 to 1.47) | -13.6 to +14.9 | 12.1 | 3.71 / -9.21 |
+
+The trim range therefore reaches about +-7 mV at ss_cold, less than the
+specification's "about +-16 mV", but every sample's offset lies at least 11
+codes inside it. The trim step is read at the summing nodes, and referred to
+the input it is larger by the top plates' parasitic capacitance over Cs1
+(about 8% at tt).
 
 ![Integrator outputs and bitstream at tt, half full scale](doc/modulator_tt.png)
 
