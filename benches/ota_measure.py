@@ -112,25 +112,30 @@ def measure_gain(name, folder, trim):
     return figures
 
 
+def phase_loops(voltages, currents):
+    """Loop gain, phase margin and crossover of phases 1 and 2 from the two injections"""
+    frequency = [value.real for value in column(voltages, "frequency")]
+    if [value.real for value in column(currents, "frequency")] != frequency:
+        raise MeasureError("the two injections used different frequencies")
+    loops = []
+    for phase in (1, 2):
+        gain = loop_gain(column(voltages, f"vf{phase}"), column(voltages, f"vr{phase}"),
+                         column(currents, f"ir{phase}"))
+        loops.append((gain, *phase_margin(frequency, gain)))
+    return loops
+
+
 def measure_loop(name, folder):
     point = read_table(os.path.join(folder, f"{name}_loop_dc.txt"))
     worst_cm = max(check_common_mode(column(point, "cm1")), check_common_mode(column(point, "cm2")))
     voltages = read_table(os.path.join(folder, f"{name}_loop_v.txt"))
     currents = read_table(os.path.join(folder, f"{name}_loop_i.txt"))
-    frequency = [value.real for value in column(voltages, "frequency")]
-    if [value.real for value in column(currents, "frequency")] != frequency:
-        raise MeasureError("the two injections used different frequencies")
 
     figures = {"out_cm_mv": worst_cm * 1e3}
-    margins = []
-    for phase in (1, 2):
-        gain = loop_gain(column(voltages, f"vf{phase}"), column(voltages, f"vr{phase}"),
-                         column(currents, f"ir{phase}"))
-        margin, unity = phase_margin(frequency, gain)
+    for phase, (_, margin, unity) in enumerate(phase_loops(voltages, currents), start=1):
         figures[f"pm{phase}_deg"] = margin
         figures[f"fu{phase}_mhz"] = unity / 1e6
-        margins.append(margin)
-    figures["pm_deg"] = min(margins)
+    figures["pm_deg"] = min(figures["pm1_deg"], figures["pm2_deg"])
     return figures
 
 

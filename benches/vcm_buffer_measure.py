@@ -8,7 +8,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from ota_measure import MeasureError, loop_gain, phase_margin  # noqa: E402
+from ota_measure import MeasureError, phase_loops  # noqa: E402
 from spicedata import column, read_table, report, run_dir  # noqa: E402
 
 PREFIX = "vcm_buffer_loop"
@@ -32,17 +32,11 @@ def measure(folder):
     offset = check_offsets(column(point, "offset1") + column(point, "offset2"))
     voltages = read_table(os.path.join(folder, f"{PREFIX}_v.txt"))
     currents = read_table(os.path.join(folder, f"{PREFIX}_i.txt"))
-    frequency = [value.real for value in column(voltages, "frequency")]
-    if [value.real for value in column(currents, "frequency")] != frequency:
-        raise MeasureError("the two injections used different frequencies")
 
     # both phases, the lower margin is the figure
     figures = {"offset_mv": offset * 1e3}
     results = []
-    for phase in (1, 2):
-        gain = loop_gain(column(voltages, f"vf{phase}"), column(voltages, f"vr{phase}"),
-                         column(currents, f"ir{phase}"))
-        margin, unity = phase_margin(frequency, gain)
+    for phase, (gain, margin, unity) in enumerate(phase_loops(voltages, currents), start=1):
         figures[f"pm{phase}_deg"] = margin
         figures[f"fu{phase}_mhz"] = unity / 1e6
         figures[f"gain{phase}_db"] = 20 * math.log10(abs(gain[0]))
