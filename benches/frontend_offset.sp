@@ -66,7 +66,7 @@ xint1 inp inn refp refn vcm vcm_in x1p x1n p1 p1b p1e p1eb p2 p2b p2e p2eb
 + dp2 dp2b dn2 dn2b rst cal_short vbn_tail1 vbn_casc vbp_casc vbp_dac vcm_out vb_cm
 + trim4 trim3 trim2 trim1 trim0 vdd 0 integrator1
 xint2 x1p x1n refp refn vcm vcm_in x2p x2n p1 p1b p1e p1eb p2 p2b p2e p2eb
-+ dp2 dp2b dn2 dn2b rst vbn_tail2 vbn_casc vbp_casc vcm_out vb_cm vdd 0 integrator2
++ dp2 dp2b dn2 dn2b rst vbn_tail2 vbn_casc vbp_casc vbp_dac vcm_out vb_cm vdd 0 integrator2
 ccmp_p x2p 0 20f
 ccmp_n x2n 0 20f
 

@@ -17,7 +17,7 @@ vp1b p1b 0 0
 vp2 p2 0 0
 vp2b p2b 0 {vdd}
 
-xdut sump sumn outp outn cmfb vbn_tail2 vbn_casc vbp_casc vcm_out vb_cm p1 p1b p2 p2b vdd vss ota2
+xdut sump sumn outp outn cmfb vbn_tail2 vbn_casc vbp_casc vbp_dac vcm_out vb_cm p1 p1b p2 p2b vdd vss ota2
 
 * integrator capacitors, bottoms of Cs2a and Cs2b on a quiet node
 vbot bot 0 0.9

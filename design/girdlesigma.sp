@@ -12,7 +12,7 @@ xint1 inp inn refp refn vcm vcm_in x1p x1n p1 p1b p1e p1eb p2 p2b p2e p2eb
 + trim4 trim3 trim2 trim1 trim0 vdd vss integrator1
 
 xint2 x1p x1n refp refn vcm vcm_in x2p x2n p1 p1b p1e p1eb p2 p2b p2e p2eb
-+ dp2 dp2b dn2 dn2b rst vbn_tail2 vbn_casc vbp_casc vcm_out vb_cm vdd vss integrator2
++ dp2 dp2b dn2 dn2b rst vbn_tail2 vbn_casc vbp_casc vbp_dac vcm_out vb_cm vdd vss integrator2
 
 xcmp x2p x2n clk_cmp y yb vdd vss comparator
 

@@ -29,15 +29,18 @@ and the sampled vcm_in moved by -14 to +53 mV with the input common mode and by
 up to 22 mV from cycle to cycle (bias transient at ss_cold, recorded in the
 note on the soft input common-mode reference).
 
-Cascode gate of the first OTA
------------------------------
+Cascode gates of the OTAs
+-------------------------
 
-ota1's NMOS cascodes take their gate from a diode-connected nfet whose source
-is the tail node, fed by four trim DAC units, instead of vbn_casc. After reset
-the summing nodes start phase 2 at vcm_out, 0.2 V above vcm_in, and with a
-fixed cascode gate the input pair then ran in triode (27 mV of drain-source
-voltage at tt), which left a slow tail in the settling. The port vbn_casc stays
-on ota1 but is not used inside it; ota2 still uses it.
+The NMOS cascodes of both OTAs take their gate from a diode-connected nfet
+whose source is the tail node, fed by four trim DAC units, instead of vbn_casc.
+After reset the summing nodes start phase 2 at vcm_out, 0.2 to 0.3 V above
+vcm_in, and with a fixed cascode gate the input pair then ran in triode. ota1's
+pair kept 27 mV of drain-source voltage at tt, which left a slow tail in its
+settling, and ota2's pair stayed in triode for 2 to 5 cycles after reset at
+1.98 V. The diode's current flows within the tail, so ota2's tail was widened
+to 5 uA to keep its pair's current, and its NMOS cascodes were widened to 4 um.
+The port vbn_casc stays on both OTAs but is not used inside either.
 
 Switches
 --------

@@ -40,7 +40,7 @@ xci1p sump1 outn1 ci1
 xci1n sumn1 outp1 ci1
 
 * second OTA with Cs2a, Cs2b and Ci2
-xota2 sump2 sumn2 outp2 outn2 cmfb2 vbn_tail2 vbn_casc vbp_casc vcm_out vb_cm p1 p1b p2 p2b vdd2 vss ota2
+xota2 sump2 sumn2 outp2 outn2 cmfb2 vbn_tail2 vbn_casc vbp_casc vbp_dac vcm_out vb_cm p1 p1b p2 p2b vdd2 vss ota2
 xcs2ap sump2 bot cs2a
 xcs2an sumn2 bot cs2a
 xcs2bp sump2 bot cs2b
