@@ -1,0 +1,45 @@
+First OTA's common mode at the edge of the start-up window
+==========================================================
+
+What was seen
+-------------
+The ``startup`` bench at ff_hot, with ota1's extracted layout, gave 29.55 us
+against the 40 us row before ota2 was given its tail-following cascode gate,
+with the common mode of x1 23.9 mV from vcm_out in the last ten cycles
+against the row's 25 mV window. The same bench after the change gave no
+figure. x1's common mode crossed 25 mV at 38.6, 39.6, 55.2, 56.2 and 58.1 us,
+so no ten settled cycles remained before the record ends at 60 us.
+
+=====================================  ===========  ========================
+Run (``startup``)                      Start-up     Worst of last 10 cycles
+=====================================  ===========  ========================
+ff_hot, extracted ota1, before         29.55 us     23.9 mV
+ff_hot, extracted ota1, after          no figure    outside 25 mV
+ff_hot, ota1 schematic, after          4.16 us      17.6 mV
+tt, extracted ota1, after              1.24 us      8.9 mV
+=====================================  ===========  ========================
+
+The runs were made with ``signoff sim signoff/girdlesigma.toml startup
+--corner CORNER``, and ``--schematic`` for the schematic of ota1.
+
+Cause
+-----
+While the modulator converts at ff_hot, x1's common mode at the end of phase
+1 sits 19 to 27 mV above vcm_out, with a mean of 22.1 mV before the change
+and 23.0 mV after it over the cycles after 30 us, against about 8 mV at the
+end of reset. It follows the bitstream from cycle to cycle by 3 to 4 mV
+either way, so the row is decided by the pattern of the last cycles. x2's
+common mode stays within 13 mV after 30 us in both runs.
+
+No trace of the change to ota2 was found in ota1's common-mode loop. Two
+probe runs of the same deck with the bias lines saved gave vbp_dac at 1041.8
+mV, ota1's cmfb node at 1063.4 mV, vb_cm at 1057.0 to 1057.5 mV and vcm_in
+at 731.2 to 731.4 mV in both versions from 45 us on. The 0.9 mV shift of the
+mean is within the spread that the changed bit pattern brings. The offset is
+about 5 mV larger with the extracted ota1 than with its schematic.
+
+Fix
+---
+None yet. The offset belongs to ota1's common-mode loop as drawn, and the
+startup row at ff_hot stands open until that loop holds x1's common mode
+well inside 25 mV while converting.
