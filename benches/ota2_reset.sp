@@ -26,7 +26,7 @@ xclkbuf clk_source 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 vrst rst_source 0 pwl(0 {vdd} {release} {vdd} {release+2n} 0)
 rrst rst_source rst 1k
 
-* decision alternating every cycle, changing in phase 1, so x2 stays near zero
+* decision alternating every cycle, changing in phase 1, so x2 stays within one DAC step of zero
 vy y_source 0 pulse(0 {vdd} {t0+0.25*period} 2n 2n {period-2n} {2*period})
 ry y_source y 1k
 

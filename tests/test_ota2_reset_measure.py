@@ -1,9 +1,12 @@
+from pathlib import Path
+
 import pytest
 
 import ota2_reset_measure
 import spicedata
 import waveform
 
+CASES = Path(__file__).parent / "cases"
 PERIOD = 1e-6
 RELEASE = 4.25e-6
 SUPPLY = 1.98
@@ -92,9 +95,8 @@ def test_missing_column_fails():
         ota2_reset_measure.measure(table)
 
 
-def test_garbled_file_gives_no_figure(tmp_path, monkeypatch, capsys):
-    (tmp_path / "ota2_reset.txt").write_text(" time v(release) vds_inp\n 0 1e-6 nan?\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def test_garbled_file_gives_no_figure(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "ota2_reset_garbled"))
     assert ota2_reset_measure.main() == 1
     assert "triode_cycles" not in capsys.readouterr().out
 
