@@ -4,25 +4,25 @@
 
 * tail, 20 uA
 * IC 0.39, L 1
-xtail tail vbn_tail vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xtail tail vbn_tail vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32
 
 * input pair, 200 um^2 of gate each for flicker
 * IC 0.46, L 2.5
-xinp dn inp tail vss sky130_fd_pr__nfet_01v8 w=80 l=2.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xinp dn inp tail vss sky130_fd_pr__nfet_01v8 w=80 l=2.5 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32
 * IC 0.46, L 2.5
-xinn dp inn tail vss sky130_fd_pr__nfet_01v8 w=80 l=2.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xinn dp inn tail vss sky130_fd_pr__nfet_01v8 w=80 l=2.5 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32
 
 * NMOS cascodes
 * IC 0.74, L 0.5
-xcnp outp casc_gate dp vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.47 as=2.47 pd=17.58 ps=17.58
+xcnp outp casc_gate dp vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 nf=2 ad=2.47 as=2.47 pd=18.16 ps=18.16
 * IC 0.74, L 0.5
-xcnn outn casc_gate dn vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.47 as=2.47 pd=17.58 ps=17.58
+xcnn outn casc_gate dn vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 nf=2 ad=2.47 as=2.47 pd=18.16 ps=18.16
 
 * PMOS cascodes
 * IC 1.0, L 0.5: long pfet_01v8 runs out of gate drive at ss and -40 C
-xcpp outp vbp_casc lp vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xcpp outp vbp_casc lp vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 * IC 1.0, L 0.5
-xcpn outn vbp_casc ln vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xcpn outn vbp_casc ln vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 
 * self-cascode loads, gates on the CMFB node
 * Composite loads after "Design of Low Power Amplifier for Neural Recording

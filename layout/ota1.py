@@ -8,18 +8,18 @@ import gdstk
 
 # device sizes of ota1, cmfb, trimdac and tgate: total width, length, fingers
 SIZES = {
-    "tail": (80, 1, 8),
-    "pair": (80, 2.5, 8),
+    "tail": (80, 1, 4),
+    "pair": (80, 2.5, 4),
     "ncasc": (8.5, 0.5, 2),
-    "pcasc": (32, 0.5, 8),
+    "pcasc": (32, 0.5, 4),
     "load_upper": (42.3, 1, 18),
     "load_lower": (42.3, 0.5, 18),
     "casc_diode": (0.42, 8, 1),
     "casc_source": (8, 4, 4),
     "trim_unit": (2, 4, 1),
     "trim_switch": (1, 0.15, 1),
-    "tgate_n": (10, 0.15, 2),
-    "tgate_p": (20, 0.15, 2),
+    "tgate_n": (10, 0.15, 1),
+    "tgate_p": (20, 0.15, 1),
 }
 CAP_SIDE = 7.75
 
