@@ -31,11 +31,11 @@ and the ports are labelled on these columns (met3 label and pin purposes).
      - Contents
      - Matching
    * - tail
-     - tail, 8 fingers of 10/1 um, and the cascode-gate diode
+     - tail, 4 fingers of 20/1 um, and the cascode-gate diode
      - dummies at both ends
    * - input pair
-     - xinp and xinn, 8 fingers of 10/2.5 um each
-     - ABBA four times, dummies at both ends
+     - xinp and xinn, 4 fingers of 20/2.5 um each
+     - ABBA twice, dummies at both ends
    * - NMOS cascodes
      - xcnp and xcnn, 2 fingers of 4.25/0.5 um each
      - A-B-A, dummies
@@ -46,7 +46,7 @@ and the ports are labelled on these columns (met3 label and pin purposes).
      - 36 units of 2/4 um: bits 4 to 0, the fixed unit and the four units of the cascode-gate source
      - point-symmetric about the array's centre, dummies
    * - PMOS cascodes
-     - xcpp and xcpn, 8 fingers of 4/0.5 um each
+     - xcpp and xcpn, 4 fingers of 8/0.5 um each
      - A-B-A, dummies
    * - lower loads
      - xlbp and xlbn, 18 fingers of 2.35/0.5 um each
@@ -55,7 +55,7 @@ and the ports are labelled on these columns (met3 label and pin purposes).
      - xlap and xlan, 18 fingers of 2.35/1 um each
      - ABBA nine times sharing vdd, dummies
    * - CMFB pfets, CMFB nfets
-     - the 16 transmission gates, 2 fingers each
+     - the 16 transmission gates, one 10 um nfet and one 20 um pfet finger each
      -
    * - MIM capacitors
      - the eight 7.75 um units of the CMFB in two rows
@@ -77,11 +77,23 @@ the schematic is a change of one line there. A width that does not split into
 fingers on the 5 nm grid is refused. LVS compares the merged widths with the
 schematic within 1%.
 
+Magic extracts one device for every gate finger, and the transient benches
+spend most of their time evaluating devices, so the rows use few, wide
+fingers. The schematic gives every device of ota1 the same nf as the drawing,
+with its junction areas and perimeters for that finger count, so that the
+schematic and the extracted netlist agree (``make test`` compares them). The
+composite loads keep 18 fingers a side, because each finger must be as wide
+as the one-finger replica in the bias block that makes vb_cm. The threshold
+of pfet_01v8 depends on the finger width (see the note on wide load fingers
+in ``doc/failures``). The extracted ota1 has 207 MOS devices, 32 of them
+dummies.
+
 Results
 -------
 
 The figures below come from ``signoff run signoff/ota1.toml`` and from
-``signoff sim signoff/girdlesigma.toml`` at commit d0df835.
+``signoff sim signoff/girdlesigma.toml`` (with ``--schematic`` for the
+schematic column) at commit a589a22, one corner a run.
 
 .. list-table::
    :header-rows: 1
@@ -93,11 +105,13 @@ The figures below come from ``signoff run signoff/ota1.toml`` and from
    * - LVS, netgen
      - match
    * - Area (bounding box)
-     - 18,300 um^2 (96.4 x 189.9 um)
+     - 22,060 um^2 (96.4 x 228.9 um)
    * - Wiring capacitance, extracted
-     - 1486 fF in all, of which 540 fF on vdd and 576 fF on vss
+     - 1497 fF in all, of which 575 fF on vdd and 596 fF on vss
+   * - Extracted devices
+     - 207 MOS (175 without the dummies) and 8 MIM capacitors
    * - Extraction
-     - 2.5 to 3 s of CPU
+     - 2 to 3 s of CPU
    * - Planted fault ``ota1_cascode_wrong_side``
      - caught by LVS
 
@@ -111,31 +125,31 @@ Extracted wiring capacitance of the signal nets:
      - Net
      - fF
    * - dp
-     - 49
+     - 45
      - dn
-     - 67
+     - 65
    * - outp
-     - 84
+     - 87
      - outn
-     - 89
+     - 91
    * - inp
-     - 30
+     - 21
      - inn
-     - 26
+     - 19
    * - lp
-     - 46
+     - 47
      - ln
-     - 43
+     - 42
    * - map
      - 45
      - man
      - 52
    * - tail
-     - 49
+     - 44
      - cmfb
-     - 131
+     - 138
 
-dn carries 18 fF more than dp because the fixed trim unit, in the third row of
+dn carries 20 fF more than dp because the fixed trim unit, in the third row of
 the trim DAC, drains into it, so its column runs further up.
 
 .. list-table::
@@ -147,60 +161,72 @@ the trim DAC, drains into it, so its column runs further up.
      - Extracted
    * - DC gain, least over +-0.5 V (ota1_gain)
      - tt
-     - 75.8 dB
-     - 76.4 dB
+     - 76.2 dB
+     - 76.2 dB
    * -
      - ss_cold
-     - 74.7 dB
-     - 75.0 dB
+     - 75.1 dB
+     - 74.8 dB
    * -
      - ff_hot
-     - 75.2 dB
-     - 75.8 dB
+     - 75.4 dB
+     - 75.6 dB
    * - Phase margin, lower of both phases (ota1_loop)
      - tt
-     - 77.0 deg
+     - 76.8 deg
      - 76.3 deg
    * -
      - ss_cold
-     - 78.0 deg
-     - 76.8 deg
+     - 77.7 deg
+     - 77.2 deg
    * -
      - ff_hot
-     - 76.6 deg
+     - 76.5 deg
      - 76.0 deg
    * - Unity-gain frequency in phase 1 (ota1_loop)
      - tt
-     - 13.7 MHz
-     - 12.0 MHz
+     - 13.5 MHz
+     - 12.1 MHz
    * -
      - ss_cold
-     - 16.3 MHz
-     - 14.7 MHz
+     - 15.8 MHz
+     - 14.8 MHz
    * -
      - ff_hot
-     - 12.8 MHz
+     - 12.7 MHz
      - 11.4 MHz
    * - ota1 supply current (ota1_gain)
      - tt
-     - 20.0 uA
-     - 19.7 uA
+     - 19.9 uA
+     - 19.9 uA
    * -
      - ss_cold
-     - 20.8 uA
-     - 20.1 uA
+     - 20.6 uA
+     - 20.5 uA
    * -
      - ff_hot
-     - 20.3 uA
+     - 20.2 uA
      - 20.3 uA
    * - First integrator settling error (settling)
+     - tt
+     -
+     - 0.0084%
+   * -
+     - ss_cold
+     -
+     - 0.013%
+   * -
      - ff_hot
-     - 0.31%
-     - 0.19%
+     - 0.046%
+     - 0.0050%
 
 The schematic figures are without the estimated wire loads, which the
 schematic lost when the layout came. The extracted unity-gain frequency is
-10 to 12% lower, from the wiring on the outputs and from 3% less tail current
-at ss_cold. Most of that current difference comes from the fingers: the
-schematic gives the tail and the input pair as single 80 um devices, and with
-nf=8 on them (and on the cascodes) the schematic draws 20.3 uA at ss_cold.
+6 to 10% lower, from the wiring on the outputs.
+
+With the earlier rows (8 fingers in the tail, the input pair and each PMOS
+cascode, 2 in each CMFB switch) the extracted ota1 had 259 devices, covered
+18,300 um^2 (96.4 x 189.9 um) and carried 1487 fF of wiring capacitance. The
+wider fingers make the tail, input pair and CMFB rows taller, which adds
+39 um to the height. The extracted ``settling`` deck at tt then took 156 s of
+ngspice CPU on one thread, and takes 133 s now.

@@ -93,3 +93,39 @@ def test_every_port_labelled(drawn, tmp_path):
     cell = gdstk.read_gds(str(path)).top_level()[0]
     labels = {label.text for label in cell.labels}
     assert labels == set(ota1_layout.PORTS)
+
+
+SCHEMATIC_DEVICES = {
+    "tail": ["xtail"], "pair": ["xinp", "xinn"], "ncasc": ["xcnp", "xcnn"], "pcasc": ["xcpp", "xcpn"],
+    "load_upper": ["xlap", "xlan"], "load_lower": ["xlbp", "xlbn"],
+    "casc_source": ["xcsrc"], "casc_diode": ["xcdio"],
+}
+
+
+def schematic_sizes(text):
+    """w, l and nf of every MOS line of a subcircuit, by instance name"""
+    sizes = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or not fields[0].startswith("x") or "fet_01v8" not in line:
+            continue
+        values = dict(field.split("=", 1) for field in fields if "=" in field)
+        try:
+            sizes[fields[0]] = (float(values["w"]), float(values["l"]), int(values.get("nf", 1)))
+        except (KeyError, ValueError):
+            raise ValueError(f"{fields[0]}: no numeric w, l and nf") from None
+    return sizes
+
+
+@pytest.mark.parametrize("name", sorted(SCHEMATIC_DEVICES))
+def test_schematic_fingers_follow_the_table(name):
+    with open(os.path.join(ROOT, "design", "ota1.sp")) as schematic:
+        sizes = schematic_sizes(schematic.read())
+    for instance in SCHEMATIC_DEVICES[name]:
+        print(f"{name}: {instance} {sizes[instance]} against {ota1_layout.SIZES[name]}")
+        assert sizes[instance] == pytest.approx(ota1_layout.SIZES[name])
+
+
+def test_garbled_schematic_size_refused():
+    with pytest.raises(ValueError):
+        schematic_sizes("xtail tail vbn_tail vss vss sky130_fd_pr__nfet_01v8 w=80 l=one nf=4\n")
