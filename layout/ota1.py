@@ -230,12 +230,12 @@ def band_segments():
     segments = with_dummies("n", w, l, *alternating(n, "vbn_tail", "vss", "tail"), "vss")
     wd, ld, _ = finger_width("casc_diode")
     segments.append(Segment("n", wd, ld, ["casc_gate"], ["tail", "casc_gate"]))
-    bands.append(("n", "vss", segments))
 
-    # interleave the input pair, ABBA with dummies
+    # interleave the input pair in the same row, ABBA with dummies
     w, l, n = finger_width("pair")
     gates, strips = interleaved("ABBA" * (n // 2), {"A": "inp", "B": "inn"}, {"A": "dn", "B": "dp"}, "tail")
-    bands.append(("n", "vss", with_dummies("n", w, l, gates, strips, "vss")))
+    segments += with_dummies("n", w, l, gates, strips, "vss")
+    bands.append(("n", "vss", segments))
 
     # split the NMOS cascodes, ABA
     w, l, n = finger_width("ncasc")
