@@ -30,12 +30,10 @@ and the ports are labelled on these columns (met3 label and pin purposes).
    * - Row, from the bottom
      - Contents
      - Matching
-   * - tail
-     - tail, 4 fingers of 20/1 um, and the cascode-gate diode
-     - dummies at both ends
-   * - input pair
-     - xinp and xinn, 4 fingers of 20/2.5 um each
-     - ABBA twice, dummies at both ends
+   * - tail and input pair
+     - tail, 4 fingers of 20/1 um, the cascode-gate diode, and to their right
+       xinp and xinn, 4 fingers of 20/2.5 um each
+     - the pair ABBA twice, dummies at both ends of the tail and of the pair
    * - NMOS cascodes
      - xcnp and xcnn, 2 fingers of 4.25/0.5 um each
      - A-B-A, dummies
@@ -93,7 +91,7 @@ Results
 
 The figures below come from ``signoff run signoff/ota1.toml`` and from
 ``signoff sim signoff/girdlesigma.toml`` (with ``--schematic`` for the
-schematic column) at commit a589a22, one corner a run.
+schematic column) at commit ec24922, one corner a run.
 
 .. list-table::
    :header-rows: 1
@@ -105,9 +103,9 @@ schematic column) at commit a589a22, one corner a run.
    * - LVS, netgen
      - match
    * - Area (bounding box)
-     - 22,060 um^2 (96.4 x 228.9 um)
+     - 19,460 um^2 (95.6 x 203.6 um)
    * - Wiring capacitance, extracted
-     - 1497 fF in all, of which 575 fF on vdd and 596 fF on vss
+     - 1490 fF in all, of which 575 fF on vdd and 584 fF on vss
    * - Extracted devices
      - 207 MOS (175 without the dummies) and 8 MIM capacitors
    * - Extraction
@@ -125,17 +123,17 @@ Extracted wiring capacitance of the signal nets:
      - Net
      - fF
    * - dp
-     - 45
+     - 48
      - dn
-     - 65
+     - 69
    * - outp
      - 87
      - outn
      - 91
    * - inp
-     - 21
+     - 24
      - inn
-     - 19
+     - 23
    * - lp
      - 47
      - ln
@@ -145,11 +143,11 @@ Extracted wiring capacitance of the signal nets:
      - man
      - 52
    * - tail
-     - 44
+     - 32
      - cmfb
      - 138
 
-dn carries 20 fF more than dp because the fixed trim unit, in the third row of
+dn carries 21 fF more than dp because the fixed trim unit, in the third row of
 the trim DAC, drains into it, so its column runs further up.
 
 .. list-table::
@@ -182,7 +180,7 @@ the trim DAC, drains into it, so its column runs further up.
    * -
      - ff_hot
      - 76.5 deg
-     - 76.0 deg
+     - 75.9 deg
    * - Unity-gain frequency in phase 1 (ota1_loop)
      - tt
      - 13.5 MHz
@@ -190,11 +188,11 @@ the trim DAC, drains into it, so its column runs further up.
    * -
      - ss_cold
      - 15.8 MHz
-     - 14.8 MHz
+     - 14.7 MHz
    * -
      - ff_hot
      - 12.7 MHz
-     - 11.4 MHz
+     - 11.3 MHz
    * - ota1 supply current (ota1_gain)
      - tt
      - 19.9 uA
@@ -210,23 +208,25 @@ the trim DAC, drains into it, so its column runs further up.
    * - First integrator settling error (settling)
      - tt
      -
-     - 0.0084%
+     - 0.012%
    * -
      - ss_cold
      -
-     - 0.013%
+     - 0.0097%
    * -
      - ff_hot
      - 0.046%
-     - 0.0050%
+     - 0.0045%
 
 The schematic figures are without the estimated wire loads, which the
 schematic lost when the layout came. The extracted unity-gain frequency is
-6 to 10% lower, from the wiring on the outputs.
+7 to 11% lower, from the wiring on the outputs.
 
 With the earlier rows (8 fingers in the tail, the input pair and each PMOS
-cascode, 2 in each CMFB switch) the extracted ota1 had 259 devices, covered
-18,300 um^2 (96.4 x 189.9 um) and carried 1487 fF of wiring capacitance. The
-wider fingers make the tail, input pair and CMFB rows taller, which adds
-39 um to the height. The extracted ``settling`` deck at tt then took 156 s of
-ngspice CPU on one thread, and takes 133 s now.
+cascode, 2 in each CMFB switch, and the tail and the pair in rows of their
+own) the extracted ota1 had 259 devices, covered 18,300 um^2 (96.4 x
+189.9 um) and carried 1487 fF of wiring capacitance. The 20 um fingers of the
+tail, the pair and the CMFB switches make their rows taller, so the tail and
+the pair now share one row. In two side-by-side runs on one thread each, the
+extracted ``settling`` deck at tt took 134 s of ngspice CPU with the earlier
+rows and 115 s with these.

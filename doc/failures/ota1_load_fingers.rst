@@ -10,7 +10,8 @@ operating-point deck of the sizing report then put the load gates that the
 common-mode servo finds 25, 35 and 21 mV below vb_cm at tt, ss_cold and
 ff_hot (0.3, 9 and 6 mV with 18 fingers). The switched-capacitor CMFB moves
 the first integrator's output common mode by the same amount. The extracted
-``settling`` bench at tt gave 0.055% against 0.008% with 18 fingers.
+``settling`` bench at tt gave 0.055%, against 0.008% with 18 fingers and
+the rest of the layout the same.
 
 Cause
 -----
