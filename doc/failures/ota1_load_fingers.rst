@@ -7,8 +7,9 @@ When the finger counts of the drawn ota1 were cut to speed up the transient
 benches, the composite loads were also tried with 6 fingers a side of
 7.05 um instead of 18 of 2.35 um, with the total widths unchanged. The
 operating-point deck of the sizing report then put the load gates that the
-common-mode servo finds 25, 35 and 21 mV below vb_cm at tt, ss_cold and
-ff_hot (0.3, 9 and 6 mV with 18 fingers). The switched-capacitor CMFB moves
+common-mode servo finds 25, 35 and 21 mV below vb_cm at tt, at ss with 1.62 V
+and -40 C, and at ff with 1.98 V and 85 C (within 0.3, 9 and 6 mV with 18
+fingers). The switched-capacitor CMFB moves
 the first integrator's output common mode by the same amount. The extracted
 ``settling`` bench at tt gave 0.055%, against 0.008% with 18 fingers and
 the rest of the layout the same.
