@@ -8,18 +8,18 @@ import gdstk
 
 # device sizes of ota1, cmfb, trimdac and tgate: total width, length, fingers
 SIZES = {
-    "tail": (80, 1, 8),
-    "pair": (80, 2.5, 8),
+    "tail": (80, 1, 4),
+    "pair": (80, 2.5, 4),
     "ncasc": (8.5, 0.5, 2),
-    "pcasc": (32, 0.5, 8),
+    "pcasc": (32, 0.5, 4),
     "load_upper": (42.3, 1, 18),
     "load_lower": (42.3, 0.5, 18),
     "casc_diode": (0.42, 8, 1),
     "casc_source": (8, 4, 4),
     "trim_unit": (2, 4, 1),
     "trim_switch": (1, 0.15, 1),
-    "tgate_n": (10, 0.15, 2),
-    "tgate_p": (20, 0.15, 2),
+    "tgate_n": (10, 0.15, 1),
+    "tgate_p": (20, 0.15, 1),
 }
 CAP_SIDE = 7.75
 
@@ -230,12 +230,12 @@ def band_segments():
     segments = with_dummies("n", w, l, *alternating(n, "vbn_tail", "vss", "tail"), "vss")
     wd, ld, _ = finger_width("casc_diode")
     segments.append(Segment("n", wd, ld, ["casc_gate"], ["tail", "casc_gate"]))
-    bands.append(("n", "vss", segments))
 
-    # interleave the input pair, ABBA with dummies
+    # interleave the input pair in the same row, ABBA with dummies
     w, l, n = finger_width("pair")
     gates, strips = interleaved("ABBA" * (n // 2), {"A": "inp", "B": "inn"}, {"A": "dn", "B": "dp"}, "tail")
-    bands.append(("n", "vss", with_dummies("n", w, l, gates, strips, "vss")))
+    segments += with_dummies("n", w, l, gates, strips, "vss")
+    bands.append(("n", "vss", segments))
 
     # split the NMOS cascodes, ABA
     w, l, n = finger_width("ncasc")
