@@ -137,16 +137,14 @@ simulating the project's circuits.
      - None yet in the circuit. A scratch loop-gain deck on the schematic gave
        66.9, 58.9 and 72.5 deg at tt, ss_cold and ff_hot (63.5 deg at ss_cold with
        the top plates on), so the weak-inversion case was not seen there.
-     - A committed loop bench of the buffer at ss_cold and ff_hot, pending
-       (``vcm-buffer-loop``).
+     - Row ``vcm_buffer_phase_margin`` at every corner (see 22).
    * - 15
      - ota2 keeps the fixed cascode gate. Reset leaves its summing nodes at
        vcm_out, 0.3 V above vcm_in at 1.98 V, so its pair runs in triode for
        3 to 7 cycles after reset, which the model will not carry.
      - minor
      - Give ota2 the tail-following cascode gate of ota1.
-     - A settling run of ota2 from reset at ff_hot, pending
-       (``ota2-reset-triode``). The modulator bench at ff_hot meets its row.
+     - Row ``ota2_reset_triode`` (see 22).
    * - 16
      - During reset at 1.98 V and u_cm of 1.0 V the top plates bring about
        2 uA into vcm_in against 1.5 uA of sinks, so vcm_in climbs 60 to 90 mV
@@ -228,7 +226,9 @@ table keeps them with their state. Rows whose fix is not built yet stand in
      - The vcm_in buffer had no committed stability check, and ota2's pair can run
        in triode for a few cycles after reset at 1.98 V.
      - minor
-     - The buffer is its own subcircuit with a loop bench. ota2 is not changed
-       yet.
-     - Row ``vcm_buffer_phase_margin`` at every corner. ota2 after reset is
-       pending (``ota2-reset-triode``).
+     - The buffer is its own subcircuit with a loop bench. ota2 has the
+       tail-following cascode gate of ota1, fed from vbp_dac through a new port.
+     - Row ``vcm_buffer_phase_margin`` at every corner, and row
+       ``ota2_reset_triode`` (bench ``ota2_reset``, cycles with the pair in
+       triode after reset at 1.98 V, held to 0) at every corner. The first cut
+       gave 3, 2 and 5 cycles at tt, ss_cold and ff_hot, the fix 0.

@@ -99,15 +99,18 @@ extracted layout with the other blocks on their schematics.
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| First OTA DC gain (dB), ota1_gain | 76.39 (75.77) | 75.03 (74.68) | 75.82 (75.21) | extracted (schematic) |
-| First OTA phase margin (deg), ota1_loop | 76.33 (76.95) | 76.79 (78.02) | 75.98 (76.59) | extracted (schematic) |
-| First OTA current (uA), ota1_gain | 19.69 | 20.08 | 20.26 | extracted |
-| First integrator settling error (%), limit 0.1 | 0.019 | 0.0076 | 0.045 (0.024 extracted) | schematic |
+| First OTA DC gain (dB), ota1_gain | 76.23 (76.22) | 74.80 (75.08) | 75.62 (75.42) | extracted (schematic) |
+| First OTA phase margin (deg), ota1_loop | 76.25 (76.76) | 77.15 (77.73) | 75.92 (76.49) | extracted (schematic) |
+| First OTA current (uA), ota1_gain | 19.88 | 20.46 | 20.30 | extracted |
+| First integrator settling error (%), limit 0.1 | 0.012 | 0.0097 | 0.0045 | extracted |
 | vcm_in buffer phase margin (deg), limit 55 | 70.4 | 63.1 | 75.4 | schematic |
+| Second OTA DC gain (dB) / phase margin (deg), ota2_gain, ota2_loop | 77.48 / 82.70 | 76.81 / 88.85 | 76.31 / 82.55 | schematic |
+| Cycles with ota2's pair in triode after reset at 1.98 V, ota2_reset, limit 0 | 0 | 0 | 0 | schematic |
 | Clock non-overlap (ns) / delay (ns) / early lead (ns) | 8.6 / 16.4 / 5.9 | 12.3 / 23.7 / 8.6 | 6.5 / 12.7 / 4.5 | schematic |
 
-ota1 covers 96.4 by 189.9 um (18,300 um^2) and carries 1486 fF of extracted
-wiring capacitance, 540 fF of it on vdd and 576 fF on vss.
+ota1 covers 95.6 by 203.6 um (19,460 um^2), has 207 extracted MOS devices
+and carries 1490 fF of extracted wiring capacitance, 575 fF of it on vdd and
+584 fF on vss (`signoff run signoff/ota1.toml`).
 
 The front end's offset in its calibration configuration (`frontend_offset`,
 cal_short high, trim at code 16) and the comparator's offset
