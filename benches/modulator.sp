@@ -48,49 +48,45 @@ xdut vdd 0 inp inn refp refn vcm ibias clk rst cal_short trim4 trim3 trim2 trim1
 * input level for the measurement script
 vfs fs 0 {vin_fs}
 
-* step control through the comparator's decision
-* The latch nodes hold less charge than ngspice's default chgtol, so their
-* truncation error went unchecked and a step of 0.15 ns or more spanned the
-* whole regeneration, letting Newton settle a latch in its wrong state.
-* A small chgtol restores the check, and bench-only breakpoint sources
-* restart the step from 8 to 28 ns after every clock edge, which covers the
-* decision and the reset of the latch at every corner.
-.options chgtol=1e-16
-vbreak1 break1 0 pulse(0 1 {t0+8n} 0.5n 0.5n 1n {period})
-vbreak2 break2 0 pulse(0 1 {t0+11n} 0.5n 0.5n 1n {period})
-vbreak3 break3 0 pulse(0 1 {t0+14n} 0.5n 0.5n 1n {period})
-vbreak4 break4 0 pulse(0 1 {t0+17n} 0.5n 0.5n 1n {period})
-vbreak5 break5 0 pulse(0 1 {t0+20n} 0.5n 0.5n 1n {period})
-vbreak6 break6 0 pulse(0 1 {t0+23n} 0.5n 0.5n 1n {period})
-vbreak7 break7 0 pulse(0 1 {t0+26n} 0.5n 0.5n 1n {period})
-rbreak1 break1 0 1meg
-rbreak2 break2 0 1meg
-rbreak3 break3 0 1meg
-rbreak4 break4 0 1meg
-rbreak5 break5 0 1meg
-rbreak6 break6 0 1meg
-rbreak7 break7 0 1meg
-vbreak8 break8 0 pulse(0 1 {t0+period/2+8n} 0.5n 0.5n 1n {period})
-vbreak9 break9 0 pulse(0 1 {t0+period/2+11n} 0.5n 0.5n 1n {period})
-vbreak10 break10 0 pulse(0 1 {t0+period/2+14n} 0.5n 0.5n 1n {period})
-vbreak11 break11 0 pulse(0 1 {t0+period/2+17n} 0.5n 0.5n 1n {period})
-vbreak12 break12 0 pulse(0 1 {t0+period/2+20n} 0.5n 0.5n 1n {period})
-vbreak13 break13 0 pulse(0 1 {t0+period/2+23n} 0.5n 0.5n 1n {period})
-vbreak14 break14 0 pulse(0 1 {t0+period/2+26n} 0.5n 0.5n 1n {period})
-rbreak8 break8 0 1meg
-rbreak9 break9 0 1meg
-rbreak10 break10 0 1meg
-rbreak11 break11 0 1meg
-rbreak12 break12 0 1meg
-rbreak13 break13 0 1meg
-rbreak14 break14 0 1meg
+* bench-only step control around the comparator's decision
+* A step that spans the rise of clk_cmp lets Newton settle the StrongARM in
+* either state, because the truncation error of its femtofarad nodes stays
+* inside tolerance. Breakpoints every 0.25 ns from 1.5 ns before to 2.5 ns
+* after that edge keep the step under 0.1 ns there. The edge's delay
+* changes with the corner, so a short run measures it first.
+.param tdecide=24n
+.options klu
+vstep1 step1 0 pulse(0 1 {t0+tdecide-1.5n} 0.25n 0.25n 0.25n {period})
+vstep2 step2 0 pulse(0 1 {t0+tdecide-0.5n} 0.25n 0.25n 0.25n {period})
+vstep3 step3 0 pulse(0 1 {t0+tdecide+0.5n} 0.25n 0.25n 0.25n {period})
+vstep4 step4 0 pulse(0 1 {t0+tdecide+1.5n} 0.25n 0.25n 0.25n {period})
+rstep1 step1 0 1meg
+rstep2 step2 0 1meg
+rstep3 step3 0 1meg
+rstep4 step4 0 1meg
 
 .control
-save v(vdd) v(clk) v(bs) i(vdd) v(fs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-tran 20n 297u
-set wr_singlescale
-set wr_vecnames
-wrdata modulator.txt v(vdd) v(clk) v(bs) i(vdd) v(fs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+* measure the comparator clock's delay after t0 in the first cycle
+save v(vdd) v(xdut.clk_cmp)
+tran 0.02n 80n 0 0.02n
+let half = v(vdd)[0] / 2
+let crossing = -1
+meas tran crossing when v(xdut.clk_cmp)=$&half rise=1
+
+* run the conversion with the breakpoints on that edge
+if crossing > 30e-9 and crossing < 70e-9
+  let delay = crossing - 20e-9
+  echo comparator clock $&delay s after the clock source
+  alterparam tdecide = $&delay
+  reset
+  save v(vdd) v(clk) v(bs) i(vdd) v(fs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.clk_cmp)
+  tran 20n 297u
+  set wr_singlescale
+  set wr_vecnames
+  wrdata modulator.txt v(vdd) v(clk) v(bs) i(vdd) v(fs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.clk_cmp)
+else
+  echo error: no comparator clock edge in the first cycle
+end
 rusage time
 .endc
 .end

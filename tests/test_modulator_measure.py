@@ -1,29 +1,39 @@
 import pytest
 
 import modulator_measure
+import spicedata
 import waveform
 
 PERIOD = 1e-6
 SUPPLY = 1.8
 
 
-def synthetic(pattern, cycles=304, target=0.5, current=-37e-6, glitch=None):
-    """Clock, bitstream and supply current sampled every PERIOD/20"""
+def synthetic(pattern, cycles=304, target=0.5, current=-37e-6, glitch=None, second=None):
+    """Clock, comparator clock, bitstream, x2 and supply current sampled every PERIOD/20
+
+    x2 is +-50 mV with the sign of each cycle's bit unless second(cycle, bit) gives it.
+    """
     # one low sample ahead, so the first rising edge lies at time zero
     steps = 20
-    time, clock, bits = [-PERIOD / steps], [0.0], [0.0]
+    time, clock, comparator_clock, bits, positive = [-PERIOD / steps], [0.0], [0.0], [0.0], [0.9]
     for cycle in range(cycles + 1):
         bit = pattern[cycle % len(pattern)]
+        level = second(cycle, bit) if second else (0.05 if bit else -0.05)
         for step in range(steps):
             time.append((cycle + step / steps) * PERIOD)
             clock.append(SUPPLY if step < steps // 2 else 0.0)
+            comparator_clock.append(SUPPLY if 1 <= step < steps // 2 else 0.0)
             early = glitch is not None and step < 4
             bits.append(SUPPLY * (glitch if early else bit))
+            positive.append(0.9 + level / 2)
     return {
         "time": time,
         "v(vdd)": [SUPPLY] * len(time),
         "v(clk)": clock,
+        "v(xdut.clk_cmp)": comparator_clock,
         "v(bs)": bits,
+        "v(xdut.x2p)": positive,
+        "v(xdut.x2n)": [1.8 - value for value in positive],
         "i(vdd)": [current] * len(time),
         "v(fs)": [target] * len(time),
     }
@@ -34,6 +44,7 @@ def test_known_mean_and_current():
     assert figures["bitstream_mean"] == pytest.approx(0.5)
     assert figures["mean_error_pct"] == pytest.approx(0.0, abs=1e-9)
     assert figures["idd_ua"] == pytest.approx(37.0)
+    assert figures["decision_errors"] == 0
 
 
 def test_error_follows_target_and_sign():
@@ -73,3 +84,49 @@ def test_missing_file_exits_nonzero(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert modulator_measure.main() == 1
     assert "mean_error_pct" not in capsys.readouterr().out
+
+
+def test_decision_errors_known_count():
+    # three wrong bits at 50 mV in counted cycles, one in a discarded cycle, one inside the margin
+    def second(cycle, bit):
+        level = 0.05 if bit else -0.05
+        if cycle in (60, 61, 200):
+            return -level
+        if cycle == 40:
+            return -level
+        if cycle == 100:
+            return -0.005 if bit else 0.005
+        return level
+
+    figures = modulator_measure.measure(synthetic([1, 1, 1, 0], second=second))
+    assert figures["decision_errors"] == 3
+    assert figures["bitstream_mean"] == pytest.approx(0.5)
+
+
+def test_decision_errors_swapped_sign():
+    figures = modulator_measure.measure(synthetic([1, 1, 1, 0], second=lambda cycle, bit: -0.05 if bit else 0.05))
+    assert figures["decision_errors"] == 256
+
+
+def test_decision_reads_x2_at_the_comparator_clock():
+    # x2 takes the wrong sign only after the comparator's edge, so no decision is wrong
+    table = synthetic([1, 0])
+    steps = 20
+    for index in range(len(table["time"])):
+        if (index - 1) % steps >= 3:
+            table["v(xdut.x2p)"][index], table["v(xdut.x2n)"][index] = table["v(xdut.x2n)"][index], table["v(xdut.x2p)"][index]
+    assert modulator_measure.measure(table)["decision_errors"] == 0
+
+
+def test_missing_comparator_clock_fails():
+    table = synthetic([1, 0])
+    del table["v(xdut.clk_cmp)"]
+    with pytest.raises(spicedata.SpiceDataError):
+        modulator_measure.measure(table)
+
+
+def test_missing_comparator_edge_fails():
+    table = synthetic([1, 0])
+    table["v(xdut.clk_cmp)"] = [0.0] * len(table["time"])
+    with pytest.raises(waveform.WaveformError):
+        modulator_measure.measure(table)

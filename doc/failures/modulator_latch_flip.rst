@@ -1,41 +1,80 @@
-Decision latch flipping at the falling clock edge
-=================================================
+Decision latch flipping in the modulator bench
+==============================================
 
 What was seen
 -------------
-In the modulator bench at ss_cold (schematic), 5 of the 256 counted cycles
-took a decision that disagreed with x2 read at the comparator's own clock
-edge, against x2 of 29 to 108 mV. In four of them one accepted time step of
-0.3 to 0.6 ns spanned the whole fall of the clock buffer's output, and the
-StrongARM latch swapped its nodes inside that step while clk_cmp was still
-high. In the fifth the set-reset latch changed state 174 ns after the falling
-edge, in a quiet 12 ns step with both set inputs inactive.
+In the modulator bench at ss_cold, 5 of the 256 counted cycles took a
+decision that disagreed with x2 read at the comparator's own clock edge,
+against x2 of 29 to 108 mV. In four of them one accepted time step of 0.3 to
+0.6 ns spanned the whole fall of the clock buffer's output, and the StrongARM
+latch swapped its nodes inside that step while clk_cmp was still high. In the
+fifth the set-reset latch changed state 174 ns after the falling edge, in a
+quiet 12 ns step with both set inputs inactive.
 
 Cause
 -----
 Windows of cycles 48 and 122 were rerun from every node voltage saved 250 ns
 before the falling edge, once with the bench's own step control and once with
 a maximum step of 0.05 ns. Neither flipped, while the full run, which reached
-the same state through another step history, did. The flip therefore comes
-from the integration and not from the circuit. Without the breakpoint sources
-the latch regenerates the right way and flips one step later while its nodes
-ring from step to step, which is the trapezoidal rule carrying a capacitor's
-current into the next step on a node of a few femtofarads.
+the same state through another step history, did. The flips therefore come
+from the integration and not from the circuit.
+
+Two mechanisms were found in the saved steps of full 304-cycle runs at
+ss_cold with ota1 extracted:
+
+- Without breakpoints near the decision, the step before the rise of clk_cmp
+  grows to 1.5 to 2.8 ns and one step spans the edge and the whole
+  regeneration. Newton then settles the StrongARM in either state, against x2
+  of up to 257 mV. The truncation-error check lets the step stand because its
+  tolerance grows with the capacitor current of the edge itself, so even a
+  bench-only 1 pF capacitor driven from clk_cmp and the latch nodes did not
+  reject it.
+- The flips at the falling edge appeared only in runs with
+  ``chgtol=1e-16``, which the earlier bench set. None of the nine runs with
+  the default chgtol showed a bit change away from the decision.
+
+Fix
+---
+The bench measures the delay from the clock source to clk_cmp in a short
+first run (0.02 ns steps over the first cycle), and then places bench-only
+breakpoints every 0.25 ns from 1.5 ns before to 2.5 ns after that edge in
+every cycle. The step through the decision stays under 0.1 ns. The default
+chgtol is kept, the broad breakpoint windows at both clock edges are gone and
+the KLU solver is used. The bench prints ``decision_errors``, the counted
+cycles whose bit disagrees with x2 read at the comparator's clock edge where
+|x2| exceeds 10 mV, and the project row of that name holds it to 0 at every
+corner.
 
 Attempts
 --------
-Full 304-cycle runs at ss_cold, 0.2 ns edges on the clock source, no
-breakpoint sources. Scratch runs outside the project's configuration.
+Full 304-cycle runs at ss_cold, ota1 extracted (259 devices unless marked
+207), scratch decks run with ngspice beside four to seven other runs on
+eight cores, so the times are comparable only among themselves.
 
-============================================  ===============  =============
-Integration                                   Wrong decisions  Analysis time
-============================================  ===============  =============
-trapezoidal                                   30               246 s
-trapezoidal, chgtol=1e-16                     23               429 s
-Gear, second order                            12               372 s
-backward Euler (method=gear, maxord=1)        0                1038 s
-============================================  ===============  =============
+=========================================================  ===============  =============
+Step control                                               Wrong decisions  Analysis time
+=========================================================  ===============  =============
+breakpoints 8 to 28 ns after both edges, chgtol=1e-16      3                1328 s
+the same with KLU                                          1                1153 s
+the same, rising edge only                                 1                855 s
+no breakpoints, trapezoidal, xmu 0.3 / 0.2 / 0.1           28 / 38 / 32     507 to 635 s
+no breakpoints, xmu 0.3, KLU                               34               386 s
+no breakpoints, chgtol=1e-16, xmu 0.2, KLU                 19               731 s
+no breakpoints, chgtol=1e-17, xmu 0.3, KLU                 27               912 s
+no breakpoints, chgtol=1e-16, trtol=1, KLU                 0                1938 s
+no breakpoints, backward Euler, KLU                        0                2049 s
+no breakpoints, 2 fF on each comparator node, KLU          49               330 s
+no breakpoints, 1 pF driven from the latch nodes, KLU      35 to 44         361 to 366 s
+measured edge, 0.125 ns breakpoints, -3 to +2.5 ns         0                517 s
+measured edge, 0.125 ns, -1 to +2.5 ns                     0                418 s
+measured edge, 0.25 ns, -1 to +2.5 ns                      1                380 s
+measured edge, 0.125 ns, -1.5 to +2 ns (207)               0                428 s
+measured edge, 0.25 ns, -1.5 to +2.5 ns (207), adopted     0                365 s
+=========================================================  ===============  =============
 
-Backward Euler also gave no wrong decision at tt (1184 s). It doubles the
-committed bench's cost, so the committed bench keeps its breakpoint sources
-and the flip stays open in the pending list.
+The one wrong decision with 0.25 ns breakpoints from 1 ns before the edge
+came in a cycle where bs had already moved 1.7 ns before the edge, outside
+that window. The adopted window starts 1.5 ns before it. Through
+``signoff sim signoff/girdlesigma.toml modulator`` the adopted bench gave 0
+wrong decisions at tt (386 s) and ff_hot (376 s), run beside three to five
+other runs.

@@ -45,3 +45,8 @@ The cost is CPU time: one 304-cycle run took 632 to 652 s at tt and 722 to
 739 s at ss_cold with nine runs sharing eight cores, and with the breakpoints
 at both edges 691 s at tt and 792 to 827 s at ss_cold with five runs sharing
 them, against the plan's 10 minutes at ss_cold.
+
+The broad breakpoint windows and the small chgtol were replaced later by
+breakpoints only around the comparator's clock edge, whose delay the bench
+measures first (see the note on the decision latch flipping in the modulator
+bench).
