@@ -193,10 +193,11 @@ table keeps them with their state. Rows whose fix is not built yet stand in
        5 of the 256 counted cycles against a steady x2 of 29 to 108 mV. The DAC
        then used the flipped bit.
      - serious
-     - None yet. It was not settled whether the circuit or the step control
-       flips the latch.
-     - Pending (``modulator-decision-flip``). The bitstream rows are met at every
-       corner.
+     - The step control flips it, not the circuit. The bench measures the
+       comparator clock's delay first and places breakpoints every 0.25 ns
+       around that edge, with the default chgtol (see the note on the decision
+       latch flipping in the modulator bench).
+     - Row ``decision_errors`` (bench ``modulator``) held to 0 at every corner.
    * - 19
      - One 304-cycle modulator run took 500 to 600 s of analysis time, and CI may
        run on 2 cores within 120 minutes.
