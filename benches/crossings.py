@@ -19,7 +19,7 @@ CORNERS = [
 
 BENCHES = [
     "tgate", "clkgen", "comparator", "comparator_offset", "ota1_gain", "ota1_loop",
-    "ota2_gain", "ota2_loop", "settling", "frontend_offset", "startup",
+    "ota2_gain", "ota2_loop", "ota2_reset", "vcm_buffer_loop", "settling", "frontend_offset", "startup",
 ]
 
 FIGURE_LINE = re.compile(r"^(\w+) (\w+): (.*)$")
