@@ -23,7 +23,7 @@ tables:
 
 # block benches at the range crossings, outside CI
 CORES ?= 2
-crossings: design
+crossings: design layout
 	$(PYTHON) benches/crossings.py --cores $(CORES)
 
 # every IC label beside the IC that the tables give at the tt operating point
