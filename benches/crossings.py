@@ -22,6 +22,9 @@ BENCHES = [
     "ota2_gain", "ota2_loop", "ota2_reset", "vcm_buffer_loop", "settling", "frontend_offset", "startup",
 ]
 
+# split on pipes that markdown has not escaped
+CELL_SPLIT = re.compile(r"(?<!\\)\|")
+
 FIGURE_LINE = re.compile(r"^(\w+) (\w+): (.*)$")
 FAILED_LINE = re.compile(r"^(\w+) (\w+).*\b(\d+) of (\d+) runs? failed: (.*)$")
 
@@ -40,7 +43,7 @@ def read_rows(path):
     if len(lines) < 2 or not lines[0].startswith("| Row |"):
         raise CrossingError(f"{path}: no table")
     for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        cells = [cell.strip().replace("\\|", "|") for cell in CELL_SPLIT.split(line.strip().strip("|"))]
         if len(cells) != 8:
             raise CrossingError(f"{path}: row with {len(cells)} cells: {line}")
         about, limit, worst, unit, _where, _least, _greatest, status = cells

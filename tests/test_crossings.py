@@ -38,3 +38,10 @@ def test_log_separates_figures_and_failures():
     figures, failures = crossings.read_log(text)
     assert figures == ["clkgen ss_cold: nonoverlap_ns=12.32, delay_ns=23.74"]
     assert failures == ["startup ss_cold: 1 of 1 runs failed: ngspice: timestep too small"]
+
+
+def test_escaped_pipe_stays_in_its_cell(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(TABLE.replace("Clock generator: least gap", "Settling at the worst step (\\|u - y\\| = 1.5)"))
+    rows = crossings.read_rows(str(path))
+    assert rows[0] == ("Settling at the worst step (|u - y| = 1.5)", "at least 5", "8.569 ns", "met on the schematic")
