@@ -202,8 +202,12 @@ table keeps them with their state. Rows whose fix is not built yet stand in
      - One 304-cycle modulator run took 500 to 600 s of analysis time, and CI may
        run on 2 cores within 120 minutes.
      - serious
-     - None yet. CI prints its total CPU time at its end.
-     - Pending (``modulator-cpu-time``). The CI log gives each run's time.
+     - ota1 is drawn with fewer fingers (207 extracted devices instead of 259),
+       and the bench steps finely only around the comparator's decision, with
+       KLU. A run takes 365 to 386 s beside other runs (see the note on the
+       modulator's CPU time). CI prints its total CPU time at its end.
+     - Pending (``modulator-cpu-time``): no run alone is recorded, and the
+       tight-step reference agreed for 42 cycles, not 100.
    * - 20
      - The first integrator's settling error at the worst step was 0.31% at
        ff_hot against 0.1%. The top-plate switches' charge split unequally
