@@ -67,8 +67,10 @@ rstep4 step4 0 1meg
 
 .control
 * measure the comparator clock's delay after t0 in the first cycle
+* A stop time that is a whole number of maximum steps ends in a step too small
+* for ngspice, so the two differ.
 save v(vdd) v(xdut.clk_cmp)
-tran 0.02n 80n 0 0.02n
+tran 0.1n 70n 0 0.03n
 let half = v(vdd)[0] / 2
 let crossing = -1
 meas tran crossing when v(xdut.clk_cmp)=$&half rise=1

@@ -36,7 +36,7 @@ ss_cold with ota1 extracted:
 Fix
 ---
 The bench measures the delay from the clock source to clk_cmp in a short
-first run (0.02 ns steps over the first cycle), and then places bench-only
+first run (steps of at most 0.03 ns over the first 70 ns), and then places bench-only
 breakpoints every 0.25 ns from 1.5 ns before to 2.5 ns after that edge in
 every cycle. The step through the decision stays under 0.1 ns. The default
 chgtol is kept, the broad breakpoint windows at both clock edges are gone and
