@@ -53,7 +53,9 @@ vfs fs 0 {vin_fs}
 * either state, because the truncation error of its femtofarad nodes stays
 * inside tolerance. Breakpoints every 0.25 ns from 1.5 ns before to 2.5 ns
 * after that edge keep the step under 0.1 ns there. The edge's delay
-* changes with the corner, so a short run measures it first.
+* changes with the corner, so a short run measures it first. A step of more
+* than 10 ns in the quiet part of a cycle once let the set-reset latch flip,
+* so the conversion run caps the step there.
 .param tdecide=24n
 .options klu
 vstep1 step1 0 pulse(0 1 {t0+tdecide-1.5n} 0.25n 0.25n 0.25n {period})
@@ -82,7 +84,7 @@ if crossing > 30e-9 and crossing < 70e-9
   alterparam tdecide = $&delay
   reset
   save v(vdd) v(clk) v(bs) i(vdd) v(fs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.clk_cmp)
-  tran 20n 297u
+  tran 20n 297u 0 10n
   set wr_singlescale
   set wr_vecnames
   wrdata modulator.txt v(vdd) v(clk) v(bs) i(vdd) v(fs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.clk_cmp)

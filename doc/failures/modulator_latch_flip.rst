@@ -78,3 +78,12 @@ that window. The adopted window starts 1.5 ns before it. Through
 ``signoff sim signoff/girdlesigma.toml modulator`` the adopted bench gave 0
 wrong decisions at tt (386 s) and ff_hot (376 s), run beside three to five
 other runs.
+
+In the first sign-off run with this bench, the tt run at a quarter of full
+scale had one wrong decision out of the eight runs' 2048 counted cycles: bs
+changed state 646 ns after the rising edge, in a 20 ns step of the quiet part
+of the cycle, against x2 of -142 mV. A rerun of the same deck repeated it,
+and a rerun with the step capped at 10 ns had none (460 s against 362 s),
+so the conversion run caps its step at 10 ns. A damped trapezoidal rule
+(``xmu=0.4``) instead moved the comparator's edge away from the measured one
+and gave 46 wrong decisions.
