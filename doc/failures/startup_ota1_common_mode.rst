@@ -38,8 +38,23 @@ at 731.2 to 731.4 mV in both versions from 45 us on. The 0.9 mV shift of the
 mean is within the spread that the changed bit pattern brings. The offset is
 about 5 mV larger with the extracted ota1 than with its schematic.
 
+Probe runs of the ``startup`` bench at ff_hot on the schematic, each with one
+temporary change, then found the cause. Smaller common-mode switches (2/4 um
+instead of 10/20 um), ideal switches in their place and a tighter reltol
+left x1's common mode at 16.0 to 17.1 mV (mean). Moving the common-mode
+feedback onto the early phases p1e and p2e brought it to 7.4 mV. The top-plate
+switches open on the early phases and kick ota1's outputs, and the refresh
+capacitors left the outputs on p1 and p2, about 4 ns later and in the middle
+of that kick, so the loop settled about 9 mV high. Once the timing is right,
+the 20 fF on vcm_out and vb_cm is too little to take the switches' charge,
+and the difference between the load gate voltage ota1 needs and vb_cm
+(+6 mV at ff_hot, -9 mV at ss_cold) is what remains.
+
 Fix
 ---
-None yet. The offset belongs to ota1's common-mode loop as drawn, and the
-startup row at ff_hot stands open until that loop holds x1's common mode
-well inside 25 mV while converting.
+A fix that gives the common-mode switches their own phases from the clock
+generator, ahead of the early phases, with 2/4 um switches and 2.5 pF on
+vcm_out and vb_cm, gave 11.9 mV at ff_hot, 14.0 mV at ss_cold and 3.3 mV at
+tt with the extracted ota1 in probe runs. It changes the clock plan, so it
+waits for a design review of that plan, and the startup row at ff_hot stays
+open until then.
