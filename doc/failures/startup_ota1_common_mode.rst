@@ -56,5 +56,7 @@ A fix that gives the common-mode switches their own phases from the clock
 generator, ahead of the early phases, with 2/4 um switches and 2.5 pF on
 vcm_out and vb_cm, gave 11.9 mV at ff_hot, 14.0 mV at ss_cold and 3.3 mV at
 tt with the extracted ota1 in probe runs. It changes the clock plan, so it
-waits for a design review of that plan, and the startup row at ff_hot stays
-open until then.
+waits for a design review of that plan. In the sign-off run of the drawn ota1
+with fewer fingers (``.ci/run``), the startup row at ff_hot was met with
+5.14 us, but with 23.4 mV of common-mode error in the last ten cycles, 1.6 mV
+inside its window, so the row passes on the bit pattern of those cycles.
