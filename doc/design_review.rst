@@ -237,3 +237,21 @@ table keeps them with their state. Rows whose fix is not built yet stand in
        ``ota2_reset_triode`` (bench ``ota2_reset``, cycles with the pair in
        triode after reset at 1.98 V, held to 0) at every corner. The first cut
        gave 3, 2 and 5 cycles at tt, ss_cold and ff_hot, the fix 0.
+   * - 23
+     - While the modulator converts at ff_hot with the extracted ota1, x1's
+       common mode sits 19 to 27 mV above vcm_out, against the start-up row's
+       25 mV window. The common-mode feedback's refresh capacitors leave the
+       outputs about 4 ns after the top-plate switches kick them.
+     - serious
+     - None in the product yet. A fix that gives the common-mode switches
+       their own earlier phases changes the clock plan and waits for its
+       review (see the note on the first OTA's common mode).
+     - Row ``startup`` at every corner, met in the sign-off run with 1.6 mV to
+       spare at ff_hot, and at the four crossings (``make crossings``).
+   * - 24
+     - In the first sign-off run with the new step control, one decision of
+       2048 flipped 646 ns into a cycle, in a 20 ns step of the quiet part.
+     - serious
+     - The conversion run caps its step at 10 ns.
+     - Row ``decision_errors``. The other transfer inputs are read by the same
+       bench but not held by the row.

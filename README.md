@@ -62,70 +62,74 @@ schematics. The real-number model and the calibration logic are not built yet
 
 ## Results
 
-The table below is from the sign-off run of commit ce6888d (`signoff run
-signoff/girdlesigma.toml`, run by `.ci/run` in a fresh clone), on the
-schematic, before ota1 was drawn, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
--40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The
-rows that the specification holds on the model are not measured yet. The
-figures measured since then follow it.
+The table below is from the sign-off run of commit 5312073 (`signoff run
+signoff/girdlesigma.toml`, run by `.ci/run` in a fresh clone), at tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot
+(ff, 1.98 V, 85 C, low). ota1 is simulated from its extracted layout in every
+bench, and the other blocks from their schematics. Where ota1's schematic
+figure is given beside it, that comes from `signoff sim
+signoff/girdlesigma.toml BENCH --schematic`. The rows that the specification
+holds on the model and the calibration logic are not measured yet.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
-| First OTA DC gain over ±0.5 V | at least 60 dB (stretch 66) | 74.7 dB | ss_cold | ota1_gain |
-| First OTA phase margin, lower of both phases | at least 55 deg | 76.5 deg | ff_hot | ota1_loop |
-| Second OTA phase margin | at least 55 deg | 81.9 deg | ff_hot | ota2_loop |
-| Second OTA DC gain (project row) | at least 50 dB | 73.7 dB | ff_hot | ota2_gain |
-| Start-up from the supply ramp | at most 40 us | 6.1 us | ss_cold | startup |
-| Bitstream mean at half full scale, 256 cycles | within 2% FS | 0.78% | ff_hot | modulator |
-| Bitstream mean at -1/2, -1/4, +1/4 of full scale | within 2% FS | 0.78% | tt | modulator |
-| Supply current while converting | at most 50 uA | 36.5 uA | tt | modulator |
-| Input common mode 0.8 and 1.0 V (project row) | within 2% FS | 0.78% | ss_cold | modulator |
-| First integrator settling at the worst step (project row) | at most 0.1% | 0.31%, missed | ff_hot | settling |
+| First OTA DC gain over ±0.5 V, extracted (schematic) | at least 60 dB (stretch 66) | 74.8 dB (75.08) | ss_cold | ota1_gain |
+| First OTA phase margin, lower of both phases, extracted (schematic) | at least 55 deg | 75.92 deg (76.49) | ff_hot | ota1_loop |
+| Second OTA phase margin | at least 55 deg | 82.55 deg | ff_hot | ota2_loop |
+| Second OTA DC gain (project row) | at least 50 dB | 76.31 dB | ff_hot | ota2_gain |
+| Start-up from the supply ramp | at most 40 us | 10.02 us | ss_cold | startup |
+| Bitstream mean at half full scale, 256 cycles | within 2% FS | MODMEAN | tt | modulator |
+| Bitstream mean at -1/2, -1/4, +1/4 of full scale | within 2% FS | MODTRANSFER | tt | modulator |
+| Supply current while converting | at most 50 uA | MODIDD | tt | modulator |
+| Wrong decisions against x2 at the comparator's edge (project row) | 0 | MODERR | every corner | modulator |
+| Input common mode 0.8 and 1.0 V (project row) | within 2% FS | MODCM | ss_cold | modulator |
+| First integrator settling at the worst step (project row) | at most 0.1% | 0.0119% | tt | settling |
+| vcm_in buffer phase margin (project row) | at least 55 deg | 63.1 deg | ss_cold | vcm_buffer_loop |
+| Cycles with ota2's pair in triode after reset at 1.98 V (project row) | 0 | 0 | every corner | ota2_reset |
 | Switch on-resistance times Cs1, share of a phase (project row) | at most 0.1 | 0.091 | ss_cold | tgate |
-| Clock non-overlap (project row) | at least 5 ns | 6.7 ns | ff_hot | clkgen |
-| Clock generator delay (project row) | at most 50 ns | 23.5 ns | ss_cold | clkgen |
-| Early-phase lead (project row) | at least 3 ns | 4.5 ns | ff_hot | clkgen |
+| Clock non-overlap (project row) | at least 5 ns | 6.55 ns | ff_hot | clkgen |
+| Clock generator delay (project row) | at most 50 ns | 23.74 ns | ss_cold | clkgen |
+| Early-phase lead (project row) | at least 3 ns | 4.47 ns | ff_hot | clkgen |
 | Comparator wrong decisions (project row) | 0 | 0 | every corner | comparator |
+| Spare trim codes around each sample's offset, 30 samples at 1.62 V (project row) | at least 2 | 11.2 | ss_cold | frontend_offset |
 
-The supply current is 36.5 uA at tt against the plan's 37 uA, 35.9 uA at
-ss_cold and 41.3 uA at ff_hot. One 304-cycle modulator run took 804 to 818 s
-of CPU at ss_cold and 724 s at tt in that run, with eight runs sharing eight
-cores, which is over the plan's 10 minutes. The whole `.ci/run` took 1099 s
-of wall time on 8 cores and ended with `SIGNOFF OPEN`.
+MODTEXT
 
-Figures measured since, each by `signoff sim signoff/girdlesigma.toml BENCH`
-(or `signoff/ota1.toml`) at the corner given. "Extracted" means ota1's
-extracted layout with the other blocks on their schematics.
+The start-up row at ff_hot is met with 5.14 us, but x1's common mode ends
+23.4 mV from its target against the 25 mV window, and at the four crossings
+it ends 17.9 to 22.1 mV off (`doc/crossings.rst`). The cause is known and its
+fix changes the clock plan (see the note on the first OTA's common mode at
+the edge of the start-up window).
+
+Other figures, by `signoff sim signoff/girdlesigma.toml BENCH` (or
+`signoff/ota1.toml`) at the corner given:
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
 | First OTA DC gain (dB), ota1_gain | 76.23 (76.22) | 74.80 (75.08) | 75.62 (75.42) | extracted (schematic) |
 | First OTA phase margin (deg), ota1_loop | 76.25 (76.76) | 77.15 (77.73) | 75.92 (76.49) | extracted (schematic) |
 | First OTA current (uA), ota1_gain | 19.88 | 20.46 | 20.30 | extracted |
-| First integrator settling error (%), limit 0.1 | 0.012 | 0.0097 | 0.0045 | extracted |
-| vcm_in buffer phase margin (deg), limit 55 | 70.4 | 63.1 | 75.4 | schematic |
 | Second OTA DC gain (dB) / phase margin (deg), ota2_gain, ota2_loop | 77.48 / 82.70 | 76.81 / 88.85 | 76.31 / 82.55 | schematic |
-| Cycles with ota2's pair in triode after reset at 1.98 V, ota2_reset, limit 0 | 0 | 0 | 0 | schematic |
 | Clock non-overlap (ns) / delay (ns) / early lead (ns) | 8.6 / 16.4 / 5.9 | 12.3 / 23.7 / 8.6 | 6.5 / 12.7 / 4.5 | schematic |
 
 ota1 covers 95.6 by 203.6 um (19,460 um^2), has 207 extracted MOS devices
 and carries 1490 fF of extracted wiring capacitance, 575 fF of it on vdd and
-584 fF on vss (`signoff run signoff/ota1.toml`).
+584 fF on vss (`signoff run signoff/ota1.toml`). Every row is also met at the
+four crossings of the specification's ranges (`make crossings`,
+`doc/crossings.rst`).
 
 The front end's offset in its calibration configuration (`frontend_offset`,
 cal_short high, trim at code 16) and the comparator's offset
-(`comparator_offset`) were run over 30 mismatch samples at 1.62 V at each
-corner, on the schematic with ota1 not yet drawn (`signoff sim
-signoff/girdlesigma.toml frontend_offset comparator_offset`, output folder
-build/mismatch). The offset is input-referred. Its OTA part is read at the
-summing nodes, and the rest comes from the switches' charge and the top
-plates' parasitic capacitance.
+(`comparator_offset`) come from the 30 mismatch samples at 1.62 V at each
+corner of the same sign-off run, with ota1 extracted. The offset is
+input-referred. Its OTA part is read at the summing nodes, and the rest comes
+from the switches' charge and the top plates' parasitic capacitance.
 
-| Corner | Offset mean / sigma / worst (mV) | OTA part sigma (mV) | Trim step, mean and span (mV) | Range, least reach (mV) | Least spare codes | Comparator offset sigma / worst (mV) |
-|---|---|---|---|---|---|---|
-| tt | -0.03 / 0.93 / -2.36 | 0.79 | 0.99 (0.85 to 1.20) | -11.0 to +12.4 | 12.6 | 3.60 / -9.14 |
-| ss_cold | -0.07 / 1.22 / -2.90 | 0.76 | 0.71 (0.60 to 0.89) | -7.1 to +7.9 | 11.5 | 3.49 / -8.85 |
-| ff_hot | -0.33 / 1.52 / -3.62 | 0.80 | 1.24 (1.10 to 1.47) | -13.6 to +14.9 | 12.1 | 3.71 / -9.21 |
+| Corner | Offset mean / sigma / worst (mV) | OTA part sigma (mV) | Switch part sigma (mV) | Trim step, mean and span (mV) | Range, least reach (mV) | Least spare codes | Comparator offset sigma / worst (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | -0.08 / 0.91 / +1.87 | 0.75 | 0.19 | 1.00 (0.87 to 1.22) | -11.6 to +13.1 | 13.0 | 3.60 / -9.14 |
+| ss_cold | -0.11 / 1.18 / +2.46 | 0.74 | 0.58 | 0.72 (0.61 to 0.90) | -7.4 to +8.5 | 11.2 | 3.49 / -8.85 |
+| ff_hot | -0.29 / 1.28 / +2.60 | 0.75 | 0.65 | 1.27 (1.13 to 1.51) | -14.9 to +16.4 | 12.8 | 3.71 / -9.21 |
 
 The trim range therefore reaches about +-7 mV at ss_cold, less than the
 specification's "about +-16 mV", but every sample's offset lies at least 11
@@ -136,9 +140,10 @@ the input it is larger by the top plates' parasitic capacitance over Cs1
 ![Integrator outputs and bitstream at tt, half full scale](doc/modulator_tt.png)
 
 The plot shows the differential outputs of both integrators and the bitstream
-at tt for a DC input of half full scale, from the same run. The short spikes of
-x1 are the phase-2 transient, when the bottom plates of Cs1 jump to the
-reference before the first OTA has slewed.
+at tt for a DC input of half full scale, from the sign-off run of commit
+ce6888d (schematic, before ota1 was drawn). The short spikes of x1 are the
+phase-2 transient, when the bottom plates of Cs1 jump to the reference before
+the first OTA has slewed.
 
 Rows still open are listed, with their reasons and best figures, in
 `signoff/pending`, which CI prints. The notes on design failures are in
