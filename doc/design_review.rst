@@ -204,9 +204,9 @@ table keeps them with their state. Rows whose fix is not built yet stand in
      - serious
      - ota1 is drawn with fewer fingers (207 extracted devices instead of 259),
        and the bench steps finely only around the comparator's decision, with
-       KLU. A run takes 365 to 386 s beside other runs (see the note on the
+       KLU. A run takes 389 s at ss_cold alone (see the note on the
        modulator's CPU time). CI prints its total CPU time at its end.
-     - Pending (``modulator-cpu-time``): no run alone is recorded, and the
+     - Pending (``modulator-cpu-time``): 389 s against 300 s, and the
        tight-step reference agreed for 42 cycles, not 100.
    * - 20
      - The first integrator's settling error at the worst step was 0.31% at
@@ -254,4 +254,6 @@ table keeps them with their state. Rows whose fix is not built yet stand in
      - serious
      - The conversion run caps its step at 10 ns.
      - Row ``decision_errors``. The other transfer inputs are read by the same
-       bench but not held by the row.
+       bench but not held by the row. One of them (ss_cold, input common mode
+       0.8 V) still flipped once at the falling clock edge, pending
+       (``modulator-falling-edge-flip``).

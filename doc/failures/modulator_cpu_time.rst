@@ -27,8 +27,8 @@ Fix
   the KLU solver.
 
 Full 304-cycle runs at ss_cold, ota1 extracted, printed by ``rusage time``.
-Every run shared the eight cores with three to seven other ngspice runs, so
-none of these figures is a run alone.
+Every run but the last row's shared the eight cores with three to seven other
+ngspice runs.
 
 ==========================================================  ==============  =============
 Bench                                                       Time points     Analysis time
@@ -37,7 +37,12 @@ breakpoint windows at both edges, 259 devices               180,161         1328
 the same with KLU                                           180,218         1153 s
 breakpoints at the measured edge, 259 devices, KLU          80,719          418 s
 adopted bench, 207 devices, KLU (ss_cold, tt, ff_hot)                       365 to 386 s
+adopted bench with the step capped at 10 ns, CI, 8 runs                     402 to 445 s
+the same at ss_cold, run alone                                              389 s
 ==========================================================  ==============  =============
+
+The run alone is still over the 300 s asked for. The whole ``.ci/run`` took
+126.7 CPU-minutes (1016 s of wall time on eight cores), under its 150.
 
 Reference with tight steps
 --------------------------

@@ -87,3 +87,10 @@ and a rerun with the step capped at 10 ns had none (460 s against 362 s),
 so the conversion run caps its step at 10 ns. A damped trapezoidal rule
 (``xmu=0.4``) instead moved the comparator's edge away from the measured one
 and gave 46 wrong decisions.
+
+The sign-off run with the 10 ns cap (commit 5312073) gave 0 wrong decisions
+in seven of its eight modulator runs. The run at ss_cold with an input common
+mode of 0.8 V had one: bs changed about 1 ns after the falling clock edge,
+against x2 of 103 mV, the same kind of flip as the first ones at the falling
+edge. The breakpoints cover only the comparator's rising edge, so this flip
+is not mended yet and stands in the pending list.

@@ -78,11 +78,11 @@ holds on the model and the calibration logic are not measured yet.
 | Second OTA phase margin | at least 55 deg | 82.55 deg | ff_hot | ota2_loop |
 | Second OTA DC gain (project row) | at least 50 dB | 76.31 dB | ff_hot | ota2_gain |
 | Start-up from the supply ramp | at most 40 us | 10.02 us | ss_cold | startup |
-| Bitstream mean at half full scale, 256 cycles | within 2% FS | MODMEAN | tt | modulator |
-| Bitstream mean at -1/2, -1/4, +1/4 of full scale | within 2% FS | MODTRANSFER | tt | modulator |
-| Supply current while converting | at most 50 uA | MODIDD | tt | modulator |
-| Wrong decisions against x2 at the comparator's edge (project row) | 0 | MODERR | every corner | modulator |
-| Input common mode 0.8 and 1.0 V (project row) | within 2% FS | MODCM | ss_cold | modulator |
+| Bitstream mean at half full scale, 256 cycles | within 2% FS | 0.78% | ss_cold, ff_hot | modulator |
+| Bitstream mean at -1/2, -1/4, +1/4 of full scale | within 2% FS | 0% | tt | modulator |
+| Supply current while converting | at most 50 uA | 37.67 uA | tt (36.8 at ss_cold, 42.8 at ff_hot) | modulator |
+| Wrong decisions against x2 at the comparator's edge (project row) | 0 | 0 | every corner | modulator |
+| Input common mode 0.8 and 1.0 V (project row) | within 2% FS | 0% | ss_cold | modulator |
 | First integrator settling at the worst step (project row) | at most 0.1% | 0.0119% | tt | settling |
 | vcm_in buffer phase margin (project row) | at least 55 deg | 63.1 deg | ss_cold | vcm_buffer_loop |
 | Cycles with ota2's pair in triode after reset at 1.98 V (project row) | 0 | 0 | every corner | ota2_reset |
@@ -93,7 +93,15 @@ holds on the model and the calibration logic are not measured yet.
 | Comparator wrong decisions (project row) | 0 | 0 | every corner | comparator |
 | Spare trim codes around each sample's offset, 30 samples at 1.62 V (project row) | at least 2 | 11.2 | ss_cold | frontend_offset |
 
-MODTEXT
+The wrong-decision row is read on the runs at half full scale. Of the other
+runs of the same bench, the one at ss_cold with an input common mode of 0.8 V
+had one wrong decision out of 256: bs changed state about 1 ns after the
+falling clock edge against x2 of 103 mV, which the bench's step control does
+not yet cover (listed in `signoff/pending`). Each 304-cycle modulator run took
+402 to 445 s of ngspice analysis time with eight runs sharing eight cores
+(389 s at ss_cold run alone, against the plan's 300 s). The whole `.ci/run` took 1016 s of wall time on 8 cores, used 126.7
+CPU-minutes and ended with `SIGNOFF OPEN` for girdlesigma and `SIGNOFF PASS`
+for ota1.
 
 The start-up row at ff_hot is met with 5.14 us, but x1's common mode ends
 23.4 mV from its target against the 25 mV window, and at the four crossings
