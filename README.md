@@ -99,7 +99,7 @@ had one wrong decision out of 256: bs changed state about 1 ns after the
 falling clock edge against x2 of 103 mV, which the bench's step control does
 not yet cover (listed in `signoff/pending`). Each 304-cycle modulator run took
 402 to 445 s of ngspice analysis time with eight runs sharing eight cores
-(389 s at ss_cold run alone, against the plan's 300 s). The whole `.ci/run` took 1016 s of wall time on 8 cores, used 126.7
+(389 s at ss_cold run alone, against a target of 300 s). The whole `.ci/run` took 1016 s of wall time on 8 cores, used 126.7
 CPU-minutes and ended with `SIGNOFF OPEN` for girdlesigma and `SIGNOFF PASS`
 for ota1.
 
