@@ -3,9 +3,8 @@
 import importlib.util
 import os
 
+import gdstk
 import pytest
-
-gdstk = pytest.importorskip("gdstk")
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 spec = importlib.util.spec_from_file_location("ota1_layout", os.path.join(ROOT, "layout", "ota1.py"))
