@@ -53,19 +53,33 @@ vfs fs 0 {vin_fs}
 * either state, because the truncation error of its femtofarad nodes stays
 * inside tolerance. Breakpoints every 0.25 ns from 1.5 ns before to 2.5 ns
 * after that edge keep the step under 0.1 ns there. The edge's delay
-* changes with the corner, so a short run measures it first. A step of more
+* changes with the corner, so a short run measures it first. The edge follows
+* a slow RC ramp in the clock generator, and a step of 2 ns across that ramp
+* brought the edge up to 2.6 ns early, before the fine breakpoints, so
+* breakpoints every 0.5 ns start 3.5 ns before it. A step of more
 * than 10 ns in the quiet part of a cycle once let the set-reset latch flip,
-* so the conversion run caps the step there.
+* so the conversion run caps the step there. A step of about 0.5 ns across the
+* fall of the clock buffer's output let the StrongARM swap its held nodes while
+* clk_cmp was still high, so breakpoints every 0.25 ns also cover the first
+* 3 ns after the clock source starts to fall.
 .param tdecide=24n
 .options klu
+vstep0 step0 0 pulse(0 1 {t0+tdecide-3.5n} 0.5n 0.5n 0.5n {period})
 vstep1 step1 0 pulse(0 1 {t0+tdecide-1.5n} 0.25n 0.25n 0.25n {period})
 vstep2 step2 0 pulse(0 1 {t0+tdecide-0.5n} 0.25n 0.25n 0.25n {period})
 vstep3 step3 0 pulse(0 1 {t0+tdecide+0.5n} 0.25n 0.25n 0.25n {period})
 vstep4 step4 0 pulse(0 1 {t0+tdecide+1.5n} 0.25n 0.25n 0.25n {period})
+vstep5 step5 0 pulse(0 1 {t0+period/2+0.25n} 0.25n 0.25n 0.25n {period})
+vstep6 step6 0 pulse(0 1 {t0+period/2+1.25n} 0.25n 0.25n 0.25n {period})
+vstep7 step7 0 pulse(0 1 {t0+period/2+2.25n} 0.25n 0.25n 0.25n {period})
+rstep0 step0 0 1meg
 rstep1 step1 0 1meg
 rstep2 step2 0 1meg
 rstep3 step3 0 1meg
 rstep4 step4 0 1meg
+rstep5 step5 0 1meg
+rstep6 step6 0 1meg
+rstep7 step7 0 1meg
 
 .control
 * measure the comparator clock's delay after t0 in the first cycle

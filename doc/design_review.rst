@@ -195,19 +195,24 @@ table keeps them with their state. Rows whose fix is not built yet stand in
      - serious
      - The step control flips it, not the circuit. The bench measures the
        comparator clock's delay first and places breakpoints every 0.25 ns
-       around that edge, with the default chgtol (see the note on the decision
-       latch flipping in the modulator bench).
+       around that edge and over the first 3 ns of the falling clock edge,
+       and every 0.5 ns from 3.5 ns before the comparator's edge, with the
+       default chgtol (see the note on the decision latch flipping in the
+       modulator bench).
      - Row ``decision_errors`` (bench ``modulator``) held to 0 at every corner.
+       ``signoff sim ... modulator --corner ss_cold`` gave 0 in all six runs
+       of that corner, both input common modes included.
    * - 19
      - One 304-cycle modulator run took 500 to 600 s of analysis time, and CI may
        run on 2 cores within 120 minutes.
      - serious
      - ota1 is drawn with fewer fingers (207 extracted devices instead of 259),
-       and the bench steps finely only around the comparator's decision, with
-       KLU. A run takes 389 s at ss_cold alone (see the note on the
+       and the bench steps finely only around the comparator's edges, with
+       KLU. A run takes 467 s at ss_cold alone (see the note on the
        modulator's CPU time). CI prints its total CPU time at its end.
-     - Pending (``modulator-cpu-time``): 389 s against 300 s, and the
-       tight-step reference agreed for 42 cycles, not 100.
+     - Pending (``modulator-cpu-time``): 467 s against 300 s, after the
+       attempts in that note. From a common state after reset the bench's
+       bitstream matched a tight-step reference for all 109 cycles compared.
    * - 20
      - The first integrator's settling error at the worst step was 0.31% at
        ff_hot against 0.1%. The top-plate switches' charge split unequally
@@ -255,5 +260,5 @@ table keeps them with their state. Rows whose fix is not built yet stand in
      - The conversion run caps its step at 10 ns.
      - Row ``decision_errors``. The other transfer inputs are read by the same
        bench but not held by the row. One of them (ss_cold, input common mode
-       0.8 V) still flipped once at the falling clock edge, pending
-       (``modulator-falling-edge-flip``).
+       0.8 V) flipped once at the falling clock edge until the bench placed
+       breakpoints there too; the six runs at ss_cold then had none.

@@ -90,7 +90,50 @@ and gave 46 wrong decisions.
 
 The sign-off run with the 10 ns cap (commit 5312073) gave 0 wrong decisions
 in seven of its eight modulator runs. The run at ss_cold with an input common
-mode of 0.8 V had one: bs changed about 1 ns after the falling clock edge,
-against x2 of 103 mV, the same kind of flip as the first ones at the falling
-edge. The breakpoints cover only the comparator's rising edge, so this flip
-is not mended yet and stands in the pending list.
+mode of 0.8 V had one, in counted cycle 83, and the two later CI runs repeated
+it.
+
+The falling edge
+----------------
+In that cycle one accepted step of 0.47 ns took the clock buffer's output from
+1.66 V to 0.03 V, and inside the same step bs began to fall from 1.62 V while
+clk_cmp was still high; clk_cmp only began to fall 0.2 ns later. It is the same
+mechanism as at the rising edge: a step that spans a fast edge lets Newton
+settle the held StrongARM in its other state.
+
+The bench now also places breakpoints every 0.25 ns over the first 3 ns after
+the clock source starts to fall. Scratch runs of the sign-off deck, all at
+ss_cold with an input common mode of 0.8 V and seven runs sharing eight cores:
+
+==========================================================  ===============  =============
+Step control                                                Wrong decisions  Analysis time
+==========================================================  ===============  =============
+adopted bench, unchanged (the flip repeats in cycle 83)     1                413 s
+with breakpoints at the falling edge                        0                436 s
+the same with the step capped at 20 ns instead of 10 ns     0                431 s
+Gear integration, 10 ns cap, no falling-edge breakpoints    0                667 s
+==========================================================  ===============  =============
+
+The early comparator clock
+--------------------------
+The first ``signoff sim signoff/girdlesigma.toml modulator --corner ss_cold``
+with the falling-edge breakpoints gave 0 wrong decisions at half full scale
+and at 0.8 V, but 2 at an input common mode of 1.0 V (cycles 38 and 250,
+against x2 of 63 and 73 mV). In both cycles clk_cmp crossed mid-supply 20.6
+and 21.1 ns after the clock instead of the usual 22.1 to 22.2 ns, before the
+fine breakpoints, inside steps of 1.2 to 2.3 ns. The delay of clk_cmp is set
+by an RC ramp in the clock generator (the guard of phase 2); that a long step
+across the ramp's inverter moves the edge is likely but was not traced step by
+step. Over the counted cycles of the
+six runs at ss_cold the delay ranged from 20.2 to 23.1 ns, and at tt in the
+CI run of commit 640da47 one cycle had it 2.3 ns early. The measured delay
+is taken from the first cycle, which lies 0.3 to 0.6 ns later than the
+settled cycles.
+
+The bench now also places breakpoints every 0.5 ns from 3.5 ns to 1.5 ns
+before the measured edge. The next ``signoff sim ... --corner ss_cold`` (six
+runs: half full scale, the three other transfer inputs, and both input common
+modes) gave 0 wrong decisions in all six, 459 to 487 s of analysis time each
+with six runs sharing eight cores. The delay still ranged from 21.0 to 23.0 ns,
+with steps of 0.07 to 0.08 ns through the early edges, so the early edges are
+not explained by the step there alone; the wider window covers them.

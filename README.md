@@ -93,15 +93,22 @@ holds on the model and the calibration logic are not measured yet.
 | Comparator wrong decisions (project row) | 0 | 0 | every corner | comparator |
 | Spare trim codes around each sample's offset, 30 samples at 1.62 V (project row) | at least 2 | 11.2 | ss_cold | frontend_offset |
 
-The wrong-decision row is read on the runs at half full scale. Of the other
-runs of the same bench, the one at ss_cold with an input common mode of 0.8 V
-had one wrong decision out of 256: bs changed state about 1 ns after the
-falling clock edge against x2 of 103 mV, which the bench's step control does
-not yet cover (listed in `signoff/pending`). Each 304-cycle modulator run took
-402 to 445 s of ngspice analysis time with eight runs sharing eight cores
-(389 s at ss_cold run alone, against a target of 300 s). The whole `.ci/run` took 1016 s of wall time on 8 cores, used 126.7
-CPU-minutes and ended with `SIGNOFF OPEN` for girdlesigma and `SIGNOFF PASS`
-for ota1.
+The wrong-decision row is read on the runs at half full scale. In that CI
+run, the run at ss_cold with an input common mode of 0.8 V had one wrong
+decision out of 256, at the falling clock edge. The bench now also places
+breakpoints at that edge and ahead of the comparator's edge, and
+`signoff sim signoff/girdlesigma.toml modulator --corner ss_cold` then gave 0
+wrong decisions in all six runs of that corner, both input common modes
+included (see the note on the decision latch flipping in the modulator
+bench). The modulator figures at tt and ff_hot in the table come from the
+bench before that change. Each 304-cycle modulator run took 402 to 445 s of
+ngspice analysis time in that CI run, with eight runs sharing eight cores.
+With the present bench a run at ss_cold takes 467 s run alone, against a
+target of 300 s (listed in `signoff/pending`), and its bitstream matched a
+tight-step reference for all 109 cycles compared (see the note on the
+modulator's CPU time). The whole `.ci/run` of commit 5312073 took 1016 s of
+wall time on 8 cores, used 126.7 CPU-minutes and ended with `SIGNOFF OPEN`
+for girdlesigma and `SIGNOFF PASS` for ota1.
 
 The start-up row at ff_hot is met with 5.14 us, but x1's common mode ends
 23.4 mV from its target against the 25 mV window, and at the four crossings
