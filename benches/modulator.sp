@@ -54,9 +54,9 @@ vfs fs 0 {vin_fs}
 * inside tolerance. Breakpoints every 0.25 ns from 1.5 ns before to 2.5 ns
 * after that edge keep the step under 0.1 ns there. The edge's delay
 * changes with the corner, so a short run measures it first. The edge follows
-* a slow RC ramp in the clock generator, and a step of 2 ns across that ramp
-* brought the edge up to 2.6 ns early, before the fine breakpoints, so
-* breakpoints every 0.5 ns start 3.5 ns before it. A step of more
+* a slow RC ramp in the clock generator, and in cycles with steps of up to
+* 2 ns before it the edge came up to 2.6 ns early, ahead of the fine
+* breakpoints, so breakpoints every 0.5 ns start 3.5 ns before it. A step of more
 * than 10 ns in the quiet part of a cycle once let the set-reset latch flip,
 * so the conversion run caps the step there. A step of about 0.5 ns across the
 * fall of the clock buffer's output let the StrongARM swap its held nodes while

@@ -48,8 +48,10 @@ Later attempts
 ---------------
 The bench gained breakpoints at the falling clock edge and from 3.5 ns before
 the comparator's edge (see the note on the decision latch flipping in the
-modulator bench), which cost about 6% more analysis time. Attempts to win
-time back, each a scratch copy of the sign-off deck at ss_cold, 304 cycles:
+modulator bench). The falling-edge breakpoints cost 6% more analysis time in
+a batch of seven scratch runs, and the whole change 1% between two runs made
+alone (below). Attempts to win time back, each a scratch copy of the sign-off
+deck at ss_cold, 304 cycles:
 
 ===========================================================  ===========  =============
 Attempt                                                      Runs beside  Analysis time
