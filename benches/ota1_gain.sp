@@ -9,7 +9,7 @@ vbench bench 0 {vdd}
 iibias bench ibias 1u
 vrefp refp 0 1.3
 vrefn refn 0 0.5
-xbias ibias refp refn vbn_tail1 vbn_tail2 vbn_casc vbp_casc vbp_dac vb_cm vcm_in vcm_out vcm_s vddb vss bias
+xbias ibias refp refn vbn_tail1 vbn_tail2 vbp_casc vbp_dac vb_cm vcm_in vcm_out vcm_s vddb vss bias
 
 * phase 1 held, trim at code 16
 vp1 p1 0 {vdd}
@@ -27,7 +27,7 @@ vtb2 trimb2 0 {vdd}
 vtb1 trimb1 0 {vdd}
 vtb0 trimb0 0 {vdd}
 
-xdut sump sumn outp outn cmfb vbn_tail1 vbn_casc vbp_casc vbp_dac vcm_out vb_cm
+xdut sump sumn outp outn cmfb vbn_tail1 vbp_casc vbp_dac vcm_out vb_cm
 + trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 p1 p1b p2 p2b vdd vss ota1
 
 * integrator capacitors, bottom of Cs1 on a quiet node
@@ -67,7 +67,6 @@ let vcm_in_mv = v(vcm_in)*1000
 let vcm_out_mv = v(vcm_out)*1000
 let vb_cm_mv = v(vb_cm)*1000
 let vbn_tail_mv = v(vbn_tail1)*1000
-let vbn_casc_mv = v(vbn_casc)*1000
 let vbp_casc_mv = v(vbp_casc)*1000
 let vbp_dac_mv = v(vbp_dac)*1000
 let vcm_s_mv = v(vcm_s)*1000
@@ -78,7 +77,6 @@ echo "vcm_in_mv = $&vcm_in_mv"
 echo "vcm_out_mv = $&vcm_out_mv"
 echo "vb_cm_mv = $&vb_cm_mv"
 echo "vbn_tail1_mv = $&vbn_tail_mv"
-echo "vbn_casc_mv = $&vbn_casc_mv"
 echo "vbp_casc_mv = $&vbp_casc_mv"
 echo "vbp_dac_mv = $&vbp_dac_mv"
 echo "vcm_s_mv = $&vcm_s_mv"

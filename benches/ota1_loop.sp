@@ -9,7 +9,7 @@ vbench bench 0 {vdd}
 iibias bench ibias 1u
 vrefp refp 0 1.3
 vrefn refn 0 0.5
-xbias ibias refp refn vbn_tail1 vbn_tail2 vbn_casc vbp_casc vbp_dac vb_cm vcm_in vcm_out vcm_s vddb vss bias
+xbias ibias refp refn vbn_tail1 vbn_tail2 vbp_casc vbp_dac vb_cm vcm_in vcm_out vcm_s vddb vss bias
 
 * logic levels, trim at code 16
 vhi hi 0 {vdd}
@@ -21,7 +21,7 @@ vlo lo 0 0
 * gate capacitance left on the summing node.
 
 * phase 1, hold: Ci feedback, output on the next stage's sampling capacitor
-xhold gp1 gn1 outp1 outn1 cmfb1 vbn_tail1 vbn_casc vbp_casc vbp_dac vcm_out vb_cm
+xhold gp1 gn1 outp1 outn1 cmfb1 vbn_tail1 vbp_casc vbp_dac vcm_out vb_cm
 + hi lo lo lo lo lo hi hi hi hi hi lo lo hi vdd vss ota1
 vinjp1 gp1 sump1 dc 0 ac 0
 vinjn1 gn1 sumn1 dc 0 ac 0 180
@@ -40,7 +40,7 @@ coutp1 outp1 0 20f
 coutn1 outn1 0 20f
 
 * phase 2, integrate: Cs1 on the summing node, Ci feedback
-xint gp2 gn2 outp2 outn2 cmfb2 vbn_tail1 vbn_casc vbp_casc vbp_dac vcm_out vb_cm
+xint gp2 gn2 outp2 outn2 cmfb2 vbn_tail1 vbp_casc vbp_dac vcm_out vb_cm
 + hi lo lo lo lo lo hi hi hi hi lo hi hi lo vdd vss ota1
 vinjp2 gp2 sump2 dc 0 ac 0
 vinjn2 gn2 sumn2 dc 0 ac 0 180

@@ -9,7 +9,7 @@ vbench bench 0 {vdd}
 iibias bench ibias 1u
 vrefp refp 0 1.3
 vrefn refn 0 0.5
-xbias ibias refp refn vbn_tail1 vbn_tail2 vbn_casc vbp_casc vbp_dac vb_cm vcm_in vcm_out vcm_s vddb vss bias
+xbias ibias refp refn vbn_tail1 vbn_tail2 vbp_casc vbp_dac vb_cm vcm_in vcm_out vcm_s vddb vss bias
 
 * phase 1 held, trim at code 16
 vp1 p1 0 {vdd}
@@ -30,7 +30,7 @@ vtb0 trimb0 0 {vdd}
 * test source in series with the positive input, so the output noise is
 * referred to the OTA's own input
 vtest sump gp dc 0 ac 1
-xdut gp sumn outp outn cmfb vbn_tail1 vbn_casc vbp_casc vbp_dac vcm_out vb_cm
+xdut gp sumn outp outn cmfb vbn_tail1 vbp_casc vbp_dac vcm_out vb_cm
 + trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 p1 p1b p2 p2b vdd vss ota1
 
 * integrator capacitors, bottom of Cs1 on a quiet node

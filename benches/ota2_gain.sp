@@ -9,7 +9,7 @@ vbench bench 0 {vdd}
 iibias bench ibias 1u
 vrefp refp 0 1.3
 vrefn refn 0 0.5
-xbias ibias refp refn vbn_tail1 vbn_tail2 vbn_casc vbp_casc vbp_dac vb_cm vcm_in vcm_out vcm_s vddb vss bias
+xbias ibias refp refn vbn_tail1 vbn_tail2 vbp_casc vbp_dac vb_cm vcm_in vcm_out vcm_s vddb vss bias
 
 * phase 1 held
 vp1 p1 0 {vdd}
@@ -17,7 +17,7 @@ vp1b p1b 0 0
 vp2 p2 0 0
 vp2b p2b 0 {vdd}
 
-xdut sump sumn outp outn cmfb vbn_tail2 vbn_casc vbp_casc vbp_dac vcm_out vb_cm p1 p1b p2 p2b vdd vss ota2
+xdut sump sumn outp outn cmfb vbn_tail2 vbp_casc vbp_dac vcm_out vb_cm p1 p1b p2 p2b vdd vss ota2
 
 * integrator capacitors, bottoms of Cs2a and Cs2b on a quiet node
 vbot bot 0 0.9
@@ -58,7 +58,6 @@ let vcm_in_mv = v(vcm_in)*1000
 let vcm_out_mv = v(vcm_out)*1000
 let vb_cm_mv = v(vb_cm)*1000
 let vbn_tail_mv = v(vbn_tail2)*1000
-let vbn_casc_mv = v(vbn_casc)*1000
 let vbp_casc_mv = v(vbp_casc)*1000
 let vcm_s_mv = v(vcm_s)*1000
 let cmfb_mv = v(cmfb)*1000
@@ -68,7 +67,6 @@ echo "vcm_in_mv = $&vcm_in_mv"
 echo "vcm_out_mv = $&vcm_out_mv"
 echo "vb_cm_mv = $&vb_cm_mv"
 echo "vbn_tail2_mv = $&vbn_tail_mv"
-echo "vbn_casc_mv = $&vbn_casc_mv"
 echo "vbp_casc_mv = $&vbp_casc_mv"
 echo "vcm_s_mv = $&vcm_s_mv"
 echo "cmfb_mv = $&cmfb_mv"

@@ -9,7 +9,7 @@ vbench bench 0 {vdd}
 iibias bench ibias 1u
 vrefp refp 0 1.3
 vrefn refn 0 0.5
-xbias ibias refp refn vbn_tail1 vbn_tail2 vbn_casc vbp_casc vbp_dac vb_cm vcm_in vcm_out vcm_s vddb vss bias
+xbias ibias refp refn vbn_tail1 vbn_tail2 vbp_casc vbp_dac vb_cm vcm_in vcm_out vcm_s vddb vss bias
 
 * phase 1 held
 vp1 p1 0 {vdd}
@@ -20,7 +20,7 @@ vp2b p2b 0 {vdd}
 * test source in series with the positive input, so the output noise is
 * referred to the OTA's own input
 vtest sump gp dc 0 ac 1
-xdut gp sumn outp outn cmfb vbn_tail2 vbn_casc vbp_casc vbp_dac vcm_out vb_cm p1 p1b p2 p2b vdd vss ota2
+xdut gp sumn outp outn cmfb vbn_tail2 vbp_casc vbp_dac vcm_out vb_cm p1 p1b p2 p2b vdd vss ota2
 
 * integrator capacitors, bottoms of Cs2a and Cs2b on a quiet node
 vbot bot 0 0.9

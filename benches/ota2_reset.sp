@@ -30,11 +30,11 @@ rrst rst_source rst 1k
 vy y_source 0 pulse(0 {vdd} {t0+0.25*period} 2n 2n {period-2n} {2*period})
 ry y_source y 1k
 
-xbias ibias refp refn vbn_tail1 vbn_tail2 vbn_casc vbp_casc vbp_dac vb_cm vcm_in vcm_out vcm
+xbias ibias refp refn vbn_tail1 vbn_tail2 vbp_casc vbp_dac vb_cm vcm_in vcm_out vcm
 + vdd 0 bias
 xclkgen clk rst y p1 p1b p1e p1eb p2 p2b p2e p2eb clk_cmp dp2 dp2b dn2 dn2b vdd 0 clkgen
 xint2 x1p x1n refp refn vcm vcm_in x2p x2n p1 p1b p1e p1eb p2 p2b p2e p2eb
-+ dp2 dp2b dn2 dn2b rst vbn_tail2 vbn_casc vbp_casc vbp_dac vcm_out vb_cm vdd 0 integrator2
++ dp2 dp2b dn2 dn2b rst vbn_tail2 vbp_casc vbp_dac vcm_out vb_cm vdd 0 integrator2
 ccmp_p x2p 0 20f
 ccmp_n x2n 0 20f
 

@@ -8,7 +8,7 @@ vbench bench 0 {vdd}
 iibias bench ibias 1u
 vrefp refp 0 1.3
 vrefn refn 0 0.5
-xbias ibias refp refn vbn_tail1 vbn_tail2 vbn_casc vbp_casc vbp_dac vb_cm vcm_in vcm_out vcm_s vdd vss bias
+xbias ibias refp refn vbn_tail1 vbn_tail2 vbp_casc vbp_dac vb_cm vcm_in vcm_out vcm_s vdd vss bias
 
 * logic levels
 vhi hi 0 {vdd}

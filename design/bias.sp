@@ -1,5 +1,5 @@
 * Bias distributor
-.subckt bias ibias refp refn vbn_tail1 vbn_tail2 vbn_casc vbp_casc vbp_dac vb_cm vcm_in vcm_out vcm_s vdd vss
+.subckt bias ibias refp refn vbn_tail1 vbn_tail2 vbp_casc vbp_dac vb_cm vcm_in vcm_out vcm_s vdd vss
 
 * master diode on the bench current, 1 uA
 * IC 0.37, L 2
@@ -24,8 +24,6 @@ xpt1 vbn_tail1 pm vdd vdd sky130_fd_pr__pfet_01v8 w=14.7 l=2 ad=4.26 as=4.26 pd=
 xpt2 vbn_tail2 pm vdd vdd sky130_fd_pr__pfet_01v8 w=14.7 l=2 ad=4.26 as=4.26 pd=29.98 ps=29.98
 * IC 0.5, L 2
 xpin replica pm vdd vdd sky130_fd_pr__pfet_01v8 w=14.7 l=2 ad=4.26 as=4.26 pd=29.98 ps=29.98
-* IC 0.5, L 2
-xpnc vbn_casc pm vdd vdd sky130_fd_pr__pfet_01v8 w=14.7 l=2 ad=4.26 as=4.26 pd=29.98 ps=29.98
 
 * input common mode: pair replica over a 200 mV drop
 * IC 0.42, L 2.5
@@ -46,14 +44,6 @@ xrt2 st2 vbn_tail2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.
 
 * vcm_in buffer, its feedback input on its output
 xbuffer replica vcm_in vcm_in ibias vdd vss vcm_buffer
-
-* NMOS cascode gate: cascode replica over the pair drain's 400 mV
-* IC 0.70, L 0.5
-xrnc vbn_casc vbn_casc snc vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xrn1 snc rn1 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrn2 rn1 rn2 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrn3 rn2 rn3 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrn4 rn3 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 
 * PMOS cascode gate: cascode replica under the load's drop
 xrp1 vdd rp1 vss sky130_fd_pr__res_high_po w=0.35 l=200

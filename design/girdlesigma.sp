@@ -2,17 +2,17 @@
 .subckt girdlesigma vdd vss inp inn refp refn vcm ibias clk rst cal_short
 + trim4 trim3 trim2 trim1 trim0 bs
 
-xbias ibias refp refn vbn_tail1 vbn_tail2 vbn_casc vbp_casc vbp_dac vb_cm vcm_in vcm_out vcm
+xbias ibias refp refn vbn_tail1 vbn_tail2 vbp_casc vbp_dac vb_cm vcm_in vcm_out vcm
 + vdd vss bias
 
 xclkgen clk rst y p1 p1b p1e p1eb p2 p2b p2e p2eb clk_cmp dp2 dp2b dn2 dn2b vdd vss clkgen
 
 xint1 inp inn refp refn vcm vcm_in x1p x1n p1 p1b p1e p1eb p2 p2b p2e p2eb
-+ dp2 dp2b dn2 dn2b rst cal_short vbn_tail1 vbn_casc vbp_casc vbp_dac vcm_out vb_cm
++ dp2 dp2b dn2 dn2b rst cal_short vbn_tail1 vbp_casc vbp_dac vcm_out vb_cm
 + trim4 trim3 trim2 trim1 trim0 vdd vss integrator1
 
 xint2 x1p x1n refp refn vcm vcm_in x2p x2n p1 p1b p1e p1eb p2 p2b p2e p2eb
-+ dp2 dp2b dn2 dn2b rst vbn_tail2 vbn_casc vbp_casc vbp_dac vcm_out vb_cm vdd vss integrator2
++ dp2 dp2b dn2 dn2b rst vbn_tail2 vbp_casc vbp_dac vcm_out vb_cm vdd vss integrator2
 
 xcmp x2p x2n clk_cmp y yb vdd vss comparator
 
@@ -30,7 +30,6 @@ cwvcm_out vcm_out vss 20f
 cwvcm vcm vss 20f
 cwvbn_tail1 vbn_tail1 vss 10f
 cwvbn_tail2 vbn_tail2 vss 10f
-cwvbn_casc vbn_casc vss 20f
 cwvbp_casc vbp_casc vss 20f
 cwvbp_dac vbp_dac vss 10f
 cwvb_cm vb_cm vss 20f

@@ -1,7 +1,7 @@
 * First integrator
 .subckt integrator1 inp inn refp refn vcm_s vcm_in x1p x1n
 + p1 p1b p1e p1eb p2 p2b p2e p2eb dp2 dp2b dn2 dn2b rst cal_short
-+ vbn_tail vbn_casc vbp_casc vbp_dac vcm_out vb_cm
++ vbn_tail vbp_casc vbp_dac vcm_out vb_cm
 + trim4 trim3 trim2 trim1 trim0 vdd vss
 
 * input or calibration short in phase 1
@@ -69,7 +69,7 @@ xcin sumn x1n ci1
 xrstp sump x1p rst rstb vdd vss tgate
 xrstn sumn x1n rst rstb vdd vss tgate
 
-xota sump sumn x1n x1p cmfb1 vbn_tail vbn_casc vbp_casc vbp_dac vcm_out vb_cm
+xota sump sumn x1n x1p cmfb1 vbn_tail vbp_casc vbp_dac vcm_out vb_cm
 + trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 p1 p1b p2 p2b vdd vss ota1
 
 * wiring, estimate

@@ -1,7 +1,7 @@
 * Second integrator
 .subckt integrator2 x1p x1n refp refn vcm_s vcm_in x2p x2n
 + p1 p1b p1e p1eb p2 p2b p2e p2eb dp2 dp2b dn2 dn2b rst
-+ vbn_tail vbn_casc vbp_casc vbp_dac vcm_out vb_cm vdd vss
++ vbn_tail vbp_casc vbp_dac vcm_out vb_cm vdd vss
 
 xrstb_n rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic, min L
 xrstb_p rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic, min L
@@ -36,7 +36,7 @@ xcin sumn x2n ci2
 xrstp sump x2p rst rstb vdd vss tgate
 xrstn sumn x2n rst rstb vdd vss tgate
 
-xota sump sumn x2n x2p cmfb2 vbn_tail vbn_casc vbp_casc vbp_dac vcm_out vb_cm p1 p1b p2 p2b vdd vss ota2
+xota sump sumn x2n x2p cmfb2 vbn_tail vbp_casc vbp_dac vcm_out vb_cm p1 p1b p2 p2b vdd vss ota2
 
 * wiring, estimate
 cwx2p x2p vss 10f

@@ -1,5 +1,5 @@
 * First OTA
-.subckt ota1 inp inn outp outn cmfb vbn_tail vbn_casc vbp_casc vbp_dac vcm_out vb_cm
+.subckt ota1 inp inn outp outn cmfb vbn_tail vbp_casc vbp_dac vcm_out vb_cm
 + trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 p1 p1b p2 p2b vdd vss
 
 * tail, 20 uA
@@ -41,7 +41,8 @@ xlbn ln cmfb man vdd sky130_fd_pr__pfet_01v8 w=42.3 l=0.5 nf=18 ad=12.26 as=12.2
 * NMOS cascode gate, one diode above the tail
 * The cascode gate follows the input common mode, so the pair keeps its
 * drain-source voltage when the summing nodes sit at vcm_out after reset. A
-* fixed vbn_casc pins the pair drains, and the pair then runs in triode.
+* fixed cascode gate voltage pins the pair drains, and the pair then runs in
+* triode.
 * IC 1.6, L 4: four trim DAC units
 xcsrc casc_gate vbp_dac vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
 * IC 13, L 8: strong inversion for about 200 mV above the cascodes' gate-source voltage

@@ -1,5 +1,5 @@
 * Second OTA
-.subckt ota2 inp inn outp outn cmfb vbn_tail vbn_casc vbp_casc vbp_dac vcm_out vb_cm p1 p1b p2 p2b vdd vss
+.subckt ota2 inp inn outp outn cmfb vbn_tail vbp_casc vbp_dac vcm_out vb_cm p1 p1b p2 p2b vdd vss
 
 * tail, 5 uA, of which the cascode gate's diode takes 0.4 uA
 * IC 0.39, L 1

@@ -23,7 +23,7 @@ SIZES = {
 }
 CAP_SIDE = 7.75
 
-PORTS = ("inp inn outp outn cmfb vbn_tail vbn_casc vbp_casc vbp_dac vcm_out vb_cm "
+PORTS = ("inp inn outp outn cmfb vbn_tail vbp_casc vbp_dac vcm_out vb_cm "
          "trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 "
          "p1 p1b p2 p2b vdd vss").split()
 

@@ -12,7 +12,7 @@ vbench bench 0 {vdd}
 iibias bench ibias 1u
 vrefp refp 0 1.3
 vrefn refn 0 0.5
-xbias ibias refp refn vbn_tail1 vbn_tail2 vbn_casc vbp_casc vbp_dac vb_cm vcm_in vcm_out vcm_s vddb vss bias
+xbias ibias refp refn vbn_tail1 vbn_tail2 vbp_casc vbp_dac vb_cm vcm_in vcm_out vcm_s vddb vss bias
 
 * phase 1 held, trim at code 16
 vp1 p1 0 {vdd}
@@ -31,7 +31,7 @@ vtb1 trimb1 0 {vdd}
 vtb0 trimb0 0 {vdd}
 
 * first OTA with Cs1 and Ci1
-xota1 sump1 sumn1 outp1 outn1 cmfb1 vbn_tail1 vbn_casc vbp_casc vbp_dac vcm_out vb_cm
+xota1 sump1 sumn1 outp1 outn1 cmfb1 vbn_tail1 vbp_casc vbp_dac vcm_out vb_cm
 + trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 p1 p1b p2 p2b vdd1 vss ota1
 vbot bot 0 0.9
 xcs1p sump1 bot cs1
@@ -40,7 +40,7 @@ xci1p sump1 outn1 ci1
 xci1n sumn1 outp1 ci1
 
 * second OTA with Cs2a, Cs2b and Ci2
-xota2 sump2 sumn2 outp2 outn2 cmfb2 vbn_tail2 vbn_casc vbp_casc vbp_dac vcm_out vb_cm p1 p1b p2 p2b vdd2 vss ota2
+xota2 sump2 sumn2 outp2 outn2 cmfb2 vbn_tail2 vbp_casc vbp_dac vcm_out vb_cm p1 p1b p2 p2b vdd2 vss ota2
 xcs2ap sump2 bot cs2a
 xcs2an sumn2 bot cs2a
 xcs2bp sump2 bot cs2b
