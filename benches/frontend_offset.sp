@@ -1,7 +1,10 @@
 first integrator offset in the calibration configuration
 * cal_short high, y alternating, trim stepped through codes after the drift window
 .param period={1/1.024e6} t0=20n
-.param first={t0+2*period}
+.param first={t0+6*period}
+
+* converting operating point, which the model bench takes from both OTAs
+.param out1_ic=1.0 out2_ic=1.0 summing_ic=0.787 cmfb1_ic=0.768 cmfb2_ic=0.768
 
 .include design/capacitor_arrays.sp
 .include design/integrator1.sp
@@ -20,10 +23,14 @@ vinn inn_source 0 0.9
 rinp inp_source inp 1k
 rinn inn_source inn 1k
 
-* clock through a kit buffer, reset released in phase 1 of cycle 1
+* clock through a kit buffer
 vclk clk_source 0 pulse(0 {vdd} {t0} 2n 2n {period/2-2n} {period})
 xclkbuf clk_source 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
-vrst rst_source 0 pwl(0 {vdd} {t0+1.25*period} {vdd} {t0+1.25*period+2n} 0)
+
+* Reset stays low. It would leave the summing nodes at vcm_out, and their
+* common mode then creeps to vcm_in by a sixth a cycle (Ci1 against Cs1), which
+* holds x1's common mode 10 to 20 mV off for tens of cycles.
+vrst rst_source 0 0
 rrst rst_source rst 1k
 vcal cal_source 0 {vdd}
 rcal cal_source cal_short 1k
@@ -32,15 +39,17 @@ rcal cal_source cal_short 1k
 vy y_source 0 pulse(0 {vdd} {t0+5n} 2n 2n {period-2n} {2*period})
 ry y_source y 1k
 
-* trim codes stepped in the hold phase of cycles 5 to 7, up to three slots a phase
+* trim codes stepped in the hold phase of cycles 8 to 10, up to three slots a phase
 * Phase 1 holds x1 with no charge moving, so a code change settles within a
 * slot and the summing nodes show the offset of each code against code 16.
-* The slots hold 0, 31, 15 in cycle 5, then 17, 1, 2, then 4, 8, and every
-* phase 2 runs at code 16.
-.param slot={0.1*period} first_slot={0.17*period}
-.param sa0={t0+5*period+first_slot} sa1={sa0+slot} sa2={sa1+slot} sa3={sa2+slot}
-.param sb0={t0+6*period+first_slot} sb1={sb0+slot} sb2={sb1+slot} sb3={sb2+slot}
-.param sc0={t0+7*period+first_slot} sc1={sc0+slot} sc2={sc1+slot}
+* The slots hold 0, 31, 15 in cycle 8, then 17, 1, 2, then 4, 8, and every
+* phase 2 runs at code 16. The first slot starts a quarter period into phase 1,
+* because the summing nodes still settle by 0.1 to 0.2 mV before that at ss_cold,
+* with opposite signs in alternate cycles.
+.param slot={0.08*period} first_slot={0.24*period}
+.param sa0={t0+8*period+first_slot} sa1={sa0+slot} sa2={sa1+slot} sa3={sa2+slot}
+.param sb0={t0+9*period+first_slot} sb1={sb0+slot} sb2={sb1+slot} sb3={sb2+slot}
+.param sc0={t0+10*period+first_slot} sc1={sc0+slot} sc2={sc1+slot}
 .param edge=2n
 vtrim4 trim4_source 0 pwl(0 {vdd} {sa0} {vdd} {sa0+edge} 0 {sa1} 0 {sa1+edge} {vdd}
 + {sa2} {vdd} {sa2+edge} 0 {sa3} 0 {sa3+edge} {vdd} {sb1} {vdd} {sb1+edge} 0
@@ -74,6 +83,13 @@ ccmp_n x2n 0 20f
 * tolerance is tightened threefold.
 .options reltol=3e-4 klu
 
+* Start both integrators near their converting operating point. The window
+* opens six cycles later, because a mismatch sample's own common-mode offset,
+* which the separate operating point cannot see, settles by a third a cycle.
+.ic v(x1p)={out1_ic} v(x1n)={out1_ic} v(xint1.sump)={summing_ic} v(xint1.sumn)={summing_ic}
++ v(xint1.cmfb1)={cmfb1_ic} v(x2p)={out2_ic} v(x2n)={out2_ic} v(xint2.sump)={summing_ic}
++ v(xint2.sumn)={summing_ic} v(xint2.cmfb2)={cmfb2_ic}
+
 * window start for the measurement script
 vfirst first 0 {first}
 
@@ -81,7 +97,7 @@ vfirst first 0 {first}
 save v(first) v(clk) v(x1p) v(x1n) v(xint1.sump) v(xint1.sumn)
 set wr_singlescale
 set wr_vecnames
-tran 10n 7.25u
+tran 10n 12u
 wrdata frontend_offset.txt v(first) v(clk) v(x1p) v(x1n) v(xint1.sump) v(xint1.sumn)
 rusage time
 .endc

@@ -10,17 +10,20 @@ CAPACITOR_RATIO = 2.0 / 10.0
 CODES = 32
 MID_CODE = 16
 
-# drift window: x1 read late in phase 1 of these cycles, integrations of 2 and 3
-DRIFT_FROM = 2
-DRIFT_TO = 4
+# drift window: x1 read in phase 1 of these cycles, integrations of 6 and 7
+DRIFT_FROM = 6
+DRIFT_TO = 8
 
 # trim slots in the hold phase: cycle, then the codes of its slots after code 16
-TRIM_SLOTS = {5: (0, 31, 15), 6: (17, 1, 2), 7: (4, 8)}
-FIRST_SLOT_SHARE = 0.17
-SLOT_SHARE = 0.1
+TRIM_SLOTS = {8: (0, 31, 15), 9: (17, 1, 2), 10: (4, 8)}
+FIRST_SLOT_SHARE = 0.24
+SLOT_SHARE = 0.08
 
-# x1 is read late in phase 1, each slot's summing nodes just ahead of its end
-X1_SHARE = 0.4
+# x1's common mode at the window and the slots, against the cycles after them
+SETTLED_CYCLES = (11, 12)
+
+# x1 is read in phase 1 ahead of the first slot, each slot's summing nodes just ahead of its end
+X1_SHARE = 0.2
 AHEAD_S = 8e-9
 
 
@@ -28,11 +31,11 @@ def cycle_starts(table):
     time = spicedata.column(table, "time")
     clock = spicedata.column(table, "v(clk)")
     edges = waveform.crossings(time, clock, max(clock) / 2)
-    needed = max(TRIM_SLOTS) + 1
+    needed = max(SETTLED_CYCLES) + 1
     if len(edges) < needed:
         raise waveform.WaveformError(f"{len(edges)} clock edges, need {needed}")
     first = spicedata.column(table, "v(first)")[0]
-    if abs(edges[2] - first) > 20e-9:
+    if abs(edges[DRIFT_FROM] - first) > 20e-9:
         raise waveform.WaveformError("clock edges do not line up with the bench's cycles")
     return edges
 
@@ -45,6 +48,20 @@ def differential(table, positive, negative, instant):
 
 def summing(table, instant):
     return differential(table, "v(xint1.sump)", "v(xint1.sumn)", instant)
+
+
+def common_mode_error(table, edges, period):
+    """Largest distance of x1's common mode over the window and slots from its later value"""
+    time = spicedata.column(table, "time")
+    positive = spicedata.column(table, "v(x1p)")
+    negative = spicedata.column(table, "v(x1n)")
+
+    def common(cycle):
+        instant = edges[cycle] + X1_SHARE * period
+        return (waveform.value_at(time, positive, instant) + waveform.value_at(time, negative, instant)) / 2
+
+    settled = sum(common(cycle) for cycle in SETTLED_CYCLES) / len(SETTLED_CYCLES)
+    return max(abs(common(cycle) - settled) for cycle in range(DRIFT_FROM, max(TRIM_SLOTS) + 1))
 
 
 def trim_shifts(table, edges, period):
@@ -104,6 +121,7 @@ def measure_with_bits(table):
         "range_low_mv": 1e3 * min(offset + shift[0], offset + shift[31]),
         "range_high_mv": 1e3 * max(offset + shift[0], offset + shift[31]),
         "spare_codes": spare_codes(offset, step),
+        "x1_cm_error_mv": 1e3 * common_mode_error(table, edges, period),
     }
     bits = trim_bits(shift)
     for bit, move in enumerate(bits):
