@@ -1,6 +1,7 @@
 """Model benches: block decks at the corner, then the real-number model"""
 
 import argparse
+import math
 import os
 import re
 import resource
@@ -58,9 +59,50 @@ def run_deck(env, deck, name, control=None, params=None):
     return command_bench.simulate(text, name, env["SIGNOFF_DIR"])
 
 
+# the offset deck's first nanosecond, for this sample's bias levels
+BIAS_CONTROL = """.control
+save v(vcm_out) v(vcm_in) v(vb_cm)
+tran 0.1n 1n
+let vcm_out_v = v(vcm_out)[0]
+let vcm_in_v = v(vcm_in)[0]
+let vb_cm_v = v(vb_cm)[0]
+echo "vcm_out = $&vcm_out_v" > bias_levels.txt
+echo "vcm_in = $&vcm_in_v" >> bias_levels.txt
+echo "vb_cm = $&vb_cm_v" >> bias_levels.txt
+.endc"""
+
+
+def converting_point(env):
+    """Initial conditions of the offset bench at the converting operating point
+
+    While converting, the summing nodes sit near vcm_in and each cmfb node
+    where its OTA holds its outputs near vcm_out. The refresh capacitors
+    balance their charge when an output common mode stands as far from
+    vcm_out as its cmfb node stands from vb_cm, so that is where the
+    integrator outputs start. A mismatch sample's draws follow the order of
+    the devices in a deck, so the bias levels come from the offset deck itself
+    and only the cmfb nodes' distance from vb_cm from the OTAs' own deck.
+    """
+    folder = run_deck(env, "benches/converting_op.sp", "converting_op")
+    figures = noise_fit.read_figures(os.path.join(folder, "converting_op.txt"))
+    for name in ("out1_cm_mv", "out2_cm_mv"):
+        if abs(noise_fit.figure(figures, name)) > noise_fit.CM_LIMIT_MV:
+            raise ModelError(f"converting_op: {name} = {figures[name]:.3g}, the servo did not hold vcm_out")
+
+    folder = run_deck(env, "benches/frontend_offset.sp", "bias_levels", control=BIAS_CONTROL)
+    levels = noise_fit.read_figures(os.path.join(folder, "bias_levels.txt"))
+    vcm_out, vb_cm = noise_fit.figure(levels, "vcm_out"), noise_fit.figure(levels, "vb_cm")
+    conditions = {"summing_ic": noise_fit.figure(levels, "vcm_in")}
+    for stage in (1, 2):
+        shift = noise_fit.figure(figures, f"cmfb{stage}") - noise_fit.figure(figures, "vb_cm")
+        conditions[f"cmfb{stage}_ic"] = vb_cm + shift
+        conditions[f"out{stage}_ic"] = vcm_out + shift
+    return conditions
+
+
 def front_end(env):
     """Offset at code 16 and the signed move of each trim bit, input-referred"""
-    folder = run_deck(env, "benches/frontend_offset.sp", "frontend_offset")
+    folder = run_deck(env, "benches/frontend_offset.sp", "frontend_offset", params=converting_point(env))
     table = spicedata.read_table(os.path.join(folder, "frontend_offset.txt"))
     figures, offset, bits = frontend_offset_measure.measure_with_bits(table)
     parameters = {"offset1": offset}
@@ -93,7 +135,8 @@ def noise(env):
         os.symlink(env["SIGNOFF_NETLIST"], os.path.join(folder, "cells.spice"))
         figures = noise_fit.measure(folder, ota)
         prefix = "noise1" if ota == "ota1" else "noise2"
-        for name in (f"{prefix}_white", f"{prefix}_flicker", f"{prefix}_exponent", "ktc1" if ota == "ota1" else "ktc2"):
+        stage = "1" if ota == "ota1" else "2"
+        for name in (f"{prefix}_white", f"{prefix}_flicker", f"{prefix}_exponent", f"ktc{stage}", f"sampled{stage}"):
             parameters[name] = figures[name]
         parameters[f"{ota}_inband_v2"] = figures["inband_v2"]
     return parameters
@@ -153,7 +196,7 @@ def run_model(binary, arguments, label):
 
 
 NOISE_NAMES = ("noise1_white", "noise1_flicker", "noise1_exponent",
-               "noise2_white", "noise2_flicker", "noise2_exponent", "ktc1", "ktc2")
+               "noise2_white", "noise2_flicker", "noise2_exponent", "ktc1", "ktc2", "sampled1", "sampled2")
 
 
 def noise_parameters(figures=None):
@@ -169,15 +212,16 @@ def noise_parameters(figures=None):
 
 def model_parameters(env, with_noise=True):
     parameters = dict(LOOP)
-    offsets, _ = front_end(env)
+    offsets, front_figures = front_end(env)
     parameters.update(offsets)
     parameters.update(comparator(env))
     parameters.update(gains(env))
     parameters.update(settling(env))
     parameters["offset2"] = 0.0
-    noise_figures = noise(env) if with_noise else {}
-    parameters.update(noise_parameters(noise_figures if with_noise else None))
-    return parameters, noise_figures
+    figures = noise(env) if with_noise else {}
+    parameters.update(noise_parameters(figures if with_noise else None))
+    figures["x1_cm_error_mv"] = front_figures["x1_cm_error_mv"]
+    return parameters, figures
 
 
 def sndr_record(binary, parameters, amplitude, noise_on, out, label):
@@ -208,10 +252,31 @@ def bench_sndr(env):
             spectrum.plot_spectrum(bits, SIGNAL_BIN, os.path.join(env["SIGNOFF_DIR"], "spectrum.png"),
                                    f"model at {os.environ.get('SIGNOFF_CORNER', '?')}, "
                                    f"{os.environ.get('SIGNOFF_TEMP', '?')} C")
+    figures.update(inband_parts(parameters))
     figures["ota1_inband_v2"] = noise_figures["ota1_inband_v2"]
-    figures["ota2_inband_v2"] = noise_figures["ota2_inband_v2"]
-    figures["ktc1_inband_v2"] = parameters["ktc1"] / (2 * spectrum.OVERSAMPLING)
     return figures
+
+
+def inband_parts(parameters):
+    """In-band variance of each noise part as the model plays it, input-referred
+
+    A white variance a cycle puts 1/OSR of itself into the band. ota2's parts
+    enter at x1, where the first integrator shapes them by (1 - z^-1)/b1.
+    """
+    ratio = spectrum.OVERSAMPLING
+    band = parameters["clock"] / (2 * ratio)
+    low = parameters["noise_floor_hz"]
+    exponent = parameters["noise1_exponent"]
+    shaping = math.pi ** 2 / (3 * parameters["b1"] ** 2 * ratio ** 3)
+    return {
+        "ktc_inband_v2": parameters["ktc1"] / ratio,
+        "ota1_sampled_inband_v2": parameters["sampled1"] / ratio,
+        "ota1_white_inband_v2": parameters["noise1_white"] * band,
+        "ota1_flicker_inband_v2": parameters["noise1_flicker"] / (1 - exponent)
+        * (band ** (1 - exponent) - low ** (1 - exponent)),
+        "ota2_inband_v2": shaping * (parameters["noise2_white"] * parameters["clock"] / 2
+                                     + parameters["ktc2"] + parameters["sampled2"]),
+    }
 
 
 def bench_offset(env):
@@ -243,7 +308,10 @@ def bench_offset(env):
         "saturated": result["saturated"],
         "spare_codes": front_figures["spare_codes"],
         "trim_step_mv": front_figures["trim_step_mv"],
+        "x1_cm_error_mv": front_figures["x1_cm_error_mv"],
     }
+    for bit in range(5):
+        figures[f"bit{bit}_mv"] = front_figures[f"bit{bit}_mv"]
     return figures
 
 
@@ -258,7 +326,7 @@ def bench_agreement(env):
                                                      spicedata.column(table, "v(bs)"), supply)
 
     # the transistors are silent in transient, so the model runs without noise
-    parameters, _ = model_parameters(env, with_noise=False)
+    parameters, parameter_figures = model_parameters(env, with_noise=False)
     path = os.path.join(env["SIGNOFF_DIR"], "model.params")
     write_parameters(parameters, path, "noise off to match the transistors")
     record = os.path.join(env["SIGNOFF_DIR"], "model_record.txt")
@@ -267,7 +335,9 @@ def bench_agreement(env):
                           f"+out={record}"], "model_run at half scale")
     model_bits = [1 if bit > 0 else 0 for bit in spectrum.read_record(record)[DISCARDED:DISCARDED + COUNTED]]
     figures = compare(model_bits, transistor_bits, transistor["bitstream_mean"])
-    figures["decision_errors"] = transistor["decision_errors"]
+    for name in ("mean_error_pct", "idd_ua", "decision_errors"):
+        figures[name] = transistor[name]
+    figures["x1_cm_error_mv"] = parameter_figures["x1_cm_error_mv"]
     figures["bs_delay_ns"] = 1e9 * modulator_measure.bs_delay(time_axis, spicedata.column(table, "v(clk)"),
                                                               spicedata.column(table, "v(bs)"), supply)
     return figures

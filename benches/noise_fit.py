@@ -28,6 +28,10 @@ EXPONENT_RANGE = (0.3, 2.5)
 
 CM_LIMIT_MV = 10.0
 
+# phase 2's sampled noise, from half the clock to far beyond the loop's unity gain
+SAMPLED_LOW_HZ = CLOCK_HZ / 2
+SAMPLED_HIGH_HZ = 1e9
+
 
 class NoiseError(SpiceDataError):
     pass
@@ -189,13 +193,11 @@ def trim_devices(netlist):
     return found
 
 
-SOURCE = re.compile(r"^inoise_total[._](.+)$")
+def summary_sources(parts, total_name="inoise_total"):
+    """Total variance and each noise source's variance from ngspice's noise summary
 
-
-def shares(parts, extracted_trim=()):
-    """Shares of the bias and of the trim DAC in the in-band input-referred variance
-
-    parts holds ngspice's noise summary (name = value, rms volts a source).
+    parts holds the summary's name = value lines, rms volts a source. The
+    leaves are the sources, the other names are sums over a device.
     """
     entries = {}
     for line in parts.splitlines():
@@ -206,46 +208,84 @@ def shares(parts, extracted_trim=()):
             entries[name.strip()] = float(value)
         except ValueError:
             raise NoiseError(f"noise summary line not a figure: {line.strip()}") from None
-    if "inoise_total" not in entries:
-        raise NoiseError("noise summary has no inoise_total")
-    total = entries["inoise_total"] ** 2
+    if total_name not in entries:
+        raise NoiseError(f"noise summary has no {total_name}")
+    total = entries[total_name] ** 2
     if not total > 0:
         raise NoiseError("noise summary total is zero")
 
-    # the leaves are the noise sources, the rest are device sums
-    names = [name for name in entries if SOURCE.match(name)]
+    source = re.compile(rf"^{total_name}[._](.+)$")
+    names = [name for name in entries if source.match(name)]
     parents = set()
     for name in names:
         parents.update(name[:index] for index, char in enumerate(name) if char in "._")
-    leaves = [name for name in names if name not in parents]
+    leaves = {source.match(name).group(1).lower(): entries[name] ** 2 for name in names if name not in parents}
     if not leaves:
         raise NoiseError("noise summary lists no source")
-    summed = sum(entries[name] ** 2 for name in leaves)
+    summed = sum(leaves.values())
     if abs(summed / total - 1) > 0.01:
         raise NoiseError(f"sources add up to {summed:.4g} V^2, total is {total:.4g} V^2")
+    return total, leaves
 
+
+def shares(parts, extracted_trim=()):
+    """Shares of the bias and of the trim DAC in the in-band input-referred variance"""
+    total, leaves = summary_sources(parts)
     bias = trim = 0.0
     bias_sources = trim_sources = 0
-    for name in leaves:
-        path = SOURCE.match(name).group(1).lower().split(".")
+    for name, variance in leaves.items():
+        path = name.split(".")
         if "xbias" in path:
-            bias += entries[name] ** 2
+            bias += variance
             bias_sources += 1
         elif "xtrim" in path or len(path) > 2 and path[1] == "xdut" and path[2] in extracted_trim:
-            trim += entries[name] ** 2
+            trim += variance
             trim_sources += 1
     return {"bias": bias / total, "trim": trim / total, "total": total,
             "bias_sources": bias_sources, "trim_sources": trim_sources}
 
 
+def output_density(table):
+    """Frequencies and one-sided output density (V^2/Hz) of a wrdata table"""
+    frequency = numpy.array(column(table, "frequency"), dtype=float)
+    amplitude = numpy.array(column(table, "onoise_spectrum"), dtype=float)
+    if len(frequency) < 2:
+        raise NoiseError("spectrum has fewer than two points")
+    if not numpy.all(numpy.diff(frequency) > 0) or frequency[0] <= 0:
+        raise NoiseError("frequencies are not positive and rising")
+    if not numpy.all(amplitude > 0):
+        raise NoiseError("spectrum has a point that is not positive")
+    return frequency, amplitude ** 2
+
+
+def sampled_variance(frequency, spectrum, parts):
+    """Variance a cycle that phase 2 samples above half the clock, less the bench's switches
+
+    The model plays the OTA's input-referred density up to half the clock, and
+    the summing nodes follow the OTA's input there, so only the part above it
+    is added. The switches' own noise is the kT/C that ktc1 and ktc2 carry.
+    """
+    if frequency[-1] < SAMPLED_HIGH_HZ * (1 - 1e-9):
+        raise NoiseError(f"sampled spectrum ends at {frequency[-1]:g} Hz, below {SAMPLED_HIGH_HZ:g} Hz")
+    integral = power_law_integral(frequency, spectrum, SAMPLED_LOW_HZ, SAMPLED_HIGH_HZ)
+    total, leaves = summary_sources(parts, "onoise_total")
+    switches = sum(variance for name, variance in leaves.items() if name.split(".")[1].startswith("xswitch"))
+    if not switches > 0:
+        raise NoiseError("the bench's phase-2 switches contribute no noise")
+    return integral * (1 - switches / total), switches / total
+
+
+def read_text(path):
+    if not os.path.isfile(path):
+        raise NoiseError(f"{path}: no such file")
+    with open(path) as handle:
+        return handle.read()
+
+
 def measure(folder, ota):
     table = read_table(os.path.join(folder, f"{ota}_noise.txt"))
     operating = read_figures(os.path.join(folder, f"{ota}_noise_op.txt"))
-    with_parts = os.path.join(folder, f"{ota}_noise_parts.txt")
-    if not os.path.isfile(with_parts):
-        raise NoiseError(f"{with_parts}: no such file")
-    with open(with_parts) as handle:
-        parts = handle.read()
+    parts = read_text(os.path.join(folder, f"{ota}_noise_parts.txt"))
 
     common_mode = figure(operating, "out_cm_mv")
     if abs(common_mode) > CM_LIMIT_MV:
@@ -283,8 +323,15 @@ def measure(folder, ota):
     if ota == "ota1" and not (split["trim_sources"] and split["trim"] > 0):
         raise NoiseError("the trim DAC contributes no noise")
 
+    # noise sampled through the closed loop in phase 2, referred like the rest
+    sampled_frequency, sampled_spectrum = output_density(read_table(os.path.join(folder, f"{ota}_sampled.txt")))
+    sampled, switch_share = sampled_variance(sampled_frequency, sampled_spectrum,
+                                             read_text(os.path.join(folder, f"{ota}_sampled_parts.txt")))
+
     figures = {
         f"{prefix}_white": fitted["white"],
+        "sampled1" if ota == "ota1" else "sampled2": referral * sampled,
+        "sampled_switch_share_pct": 100 * switch_share,
         f"{prefix}_flicker": fitted["flicker"],
         f"{prefix}_exponent": fitted["exponent"],
         "fit_residual_db": fitted["residual_db"],

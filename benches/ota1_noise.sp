@@ -33,12 +33,22 @@ vtest sump gp dc 0 ac 1
 xdut gp sumn outp outn cmfb vbn_tail1 vbp_casc vbp_dac vcm_out vb_cm
 + trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 p1 p1b p2 p2b vdd vss ota1
 
-* integrator capacitors, bottom of Cs1 on a quiet node
-vbot bot 0 0.9
-xcsp sump bot cs1
-xcsn sumn bot cs1
+* integrator capacitors, Cs1's bottom plates through their phase-2 switches
+* held on
+* The top-plate switches would leak picoamperes from their wells into the
+* gigaohm paths and move the summing nodes, so the top plates sit on them.
+venable enable 0 {vdd}
+vdisable disable 0 0
+xcsp sump botp cs1
+xcsn sumn botn cs1
+xswitch_bottom_p botp refp enable disable vdd vss tgate fingers=8
+xswitch_bottom_n botn refn enable disable vdd vss tgate fingers=8
 xcip sump outn ci1
 xcin sumn outp ci1
+
+* output wiring, estimate
+cwoutp outp vss 20f
+cwoutn outn vss 20f
 
 * DC definition of the summing nodes, as in the gain bench
 * The bench resistors are silent, because their current noise would swamp
@@ -92,6 +102,15 @@ destroy all
 noise v(outp,outn) vtest dec 20 1 4k 1
 setplot noise2
 print all > ota1_noise_parts.txt
+destroy all
+
+* noise that phase 2 samples onto Cs1, at the summing nodes, from half the clock
+* to far beyond the loop's unity gain, with every device's share
+noise v(sump,sumn) vtest dec 20 512k 2g 1
+setplot noise1
+wrdata ota1_sampled.txt onoise_spectrum
+setplot noise2
+print all > ota1_sampled_parts.txt
 rusage time
 .endc
 .end

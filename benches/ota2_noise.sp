@@ -22,14 +22,29 @@ vp2b p2b 0 {vdd}
 vtest sump gp dc 0 ac 1
 xdut gp sumn outp outn cmfb vbn_tail2 vbp_casc vbp_dac vcm_out vb_cm p1 p1b p2 p2b vdd vss ota2
 
-* integrator capacitors, bottoms of Cs2a and Cs2b on a quiet node
+* integrator capacitors, the bottom plates of Cs2a and Cs2b through their
+* phase-2 switches held on
+* The top-plate switches would leak picoamperes from their wells into the
+* gigaohm paths and move the summing nodes, so the top plates sit on them.
+venable enable 0 {vdd}
+vdisable disable 0 0
 vbot bot 0 0.9
-xcsap sump bot cs2a
-xcsan sumn bot cs2a
-xcsbp sump bot cs2b
-xcsbn sumn bot cs2b
+xcsap sump bap cs2a
+xcsan sumn ban cs2a
+xcsbp sump bbp cs2b
+xcsbn sumn bbn cs2b
+xswitch_short bap ban enable disable vdd vss tgate fingers=2
+* The shorted bottom plates float in the circuit. A bench switch to a quiet
+* node gives them an operating point.
+xswitch_short_bottom ban bot enable disable vdd vss tgate fingers=2
+xswitch_bottom_p bbp refp enable disable vdd vss tgate
+xswitch_bottom_n bbn refn enable disable vdd vss tgate
 xcip sump outn ci2
 xcin sumn outp ci2
+
+* output wiring, estimate
+cwoutp outp vss 10f
+cwoutn outn vss 10f
 
 * DC definition of the summing nodes, as in the gain bench
 * The bench resistors are silent, because their current noise would swamp
@@ -87,6 +102,15 @@ destroy all
 noise v(outp,outn) vtest dec 20 1 4k 1
 setplot noise2
 print all > ota2_noise_parts.txt
+destroy all
+
+* noise that phase 2 samples onto Cs2a and Cs2b, at the summing nodes, from half the clock
+* to far beyond the loop's unity gain, with every device's share
+noise v(sump,sumn) vtest dec 20 512k 2g 1
+setplot noise1
+wrdata ota2_sampled.txt onoise_spectrum
+setplot noise2
+print all > ota2_sampled_parts.txt
 rusage time
 .endc
 .end

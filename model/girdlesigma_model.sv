@@ -13,7 +13,7 @@ module girdlesigma_model (
     output real        offset      // input-referred offset at the present trim code, volts (offset1 + trim part)
 );
 
-    localparam int COUNT = 30;
+    localparam int COUNT = 32;
     localparam logic [4:0] TRIM_MID = 5'd16;
 
     // parameter names, in the order of the variables below
@@ -24,7 +24,7 @@ module girdlesigma_model (
         "trim_bit0", "trim_bit1", "trim_bit2", "trim_bit3", "trim_bit4",
         "noise1_white", "noise1_flicker", "noise1_exponent",
         "noise2_white", "noise2_flicker", "noise2_exponent",
-        "ktc1", "ktc2", "clock", "noise_floor_hz"
+        "ktc1", "ktc2", "clock", "noise_floor_hz", "sampled1", "sampled2"
     };
 
     real vref, b1, c2, a2;
@@ -34,6 +34,7 @@ module girdlesigma_model (
     real noise1_white, noise1_flicker, noise1_exponent;
     real noise2_white, noise2_flicker, noise2_exponent;
     real ktc1, ktc2, clock, noise_floor_hz;
+    real sampled1, sampled2;
 
     logic [63:0] seed = 64'd1;
     logic        noise_on = 1'b1;
@@ -216,6 +217,8 @@ module girdlesigma_model (
         ktc2 = setting[27];
         clock = setting[28];
         noise_floor_hz = setting[29];
+        sampled1 = setting[30];
+        sampled2 = setting[31];
         check_parameters(path);
         loaded = 1'b1;
     endtask
@@ -225,7 +228,8 @@ module girdlesigma_model (
             $fatal(1, "model: %s: vref, b1, c2 and a2 must be positive", path);
         if (gain1 <= 0 || gain2 <= 0 || slew1 <= 0 || slew2 <= 0 || tau1 <= 0 || tau2 <= 0 || t_integrate <= 0)
             $fatal(1, "model: %s: gains, slew rates, time constants and t_integrate must be positive", path);
-        if (noise1_white < 0 || noise1_flicker < 0 || noise2_white < 0 || noise2_flicker < 0 || ktc1 < 0 || ktc2 < 0)
+        if (noise1_white < 0 || noise1_flicker < 0 || noise2_white < 0 || noise2_flicker < 0 || ktc1 < 0 || ktc2 < 0
+                || sampled1 < 0 || sampled2 < 0)
             $fatal(1, "model: %s: noise densities and variances must not be negative", path);
         if (noise1_exponent <= 0 || noise1_exponent >= 2 || noise2_exponent <= 0 || noise2_exponent >= 2)
             $fatal(1, "model: %s: flicker exponents must lie between 0 and 2", path);
@@ -237,13 +241,13 @@ module girdlesigma_model (
 
     girdlesigma_noise noise_first (
         .clk(clk), .enable(noise_on), .seed(seed ^ 64'h5DEECE66D),
-        .white(noise1_white), .flicker(noise1_flicker), .exponent(noise1_exponent), .sampled(ktc1),
+        .white(noise1_white), .flicker(noise1_flicker), .exponent(noise1_exponent), .sampled(ktc1 + sampled1),
         .clock(clock), .floor_hz(noise_floor_hz), .value(noise1)
     );
 
     girdlesigma_noise noise_second (
         .clk(clk), .enable(noise_on), .seed(seed ^ 64'hB5297A4D3F84D5B5),
-        .white(noise2_white), .flicker(noise2_flicker), .exponent(noise2_exponent), .sampled(ktc2),
+        .white(noise2_white), .flicker(noise2_flicker), .exponent(noise2_exponent), .sampled(ktc2 + sampled2),
         .clock(clock), .floor_hz(noise_floor_hz), .value(noise2)
     );
 

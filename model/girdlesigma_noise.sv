@@ -11,7 +11,7 @@ module girdlesigma_noise #(
     input  real         white,      // one-sided density, V^2/Hz
     input  real         flicker,    // density at 1 Hz, V^2/Hz
     input  real         exponent,   // S = flicker / f^exponent
-    input  real         sampled,    // variance per cycle, V^2 (kT/C)
+    input  real         sampled,    // variance per cycle, V^2 (kT/C and the OTA sampled above clock/2)
     input  real         clock,      // Hz
     input  real         floor_hz,   // lowest section of the 1/f bank
     output real         value

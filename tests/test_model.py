@@ -191,7 +191,7 @@ def test_same_seed_same_record(tmp_path):
 def test_noise_off_is_silent(tmp_path):
     _, quiet = run(tmp_path, "+cycles=4096", "+vin=0.1", "+noise=0", params=TYPICAL, name="quiet.txt")
     settings = [f"+{name}=0" for name in ("noise1_white", "noise1_flicker", "noise2_white", "noise2_flicker",
-                                          "ktc1", "ktc2")]
+                                          "ktc1", "ktc2", "sampled1", "sampled2")]
     _, zero = run(tmp_path, "+cycles=4096", "+vin=0.1", *settings, params=TYPICAL, name="zero.txt")
     assert numpy.array_equal(quiet, zero)
 

@@ -1,5 +1,6 @@
 """Tests of the model benches' deck composition, model runs and comparison"""
 
+import math
 import os
 import stat
 
@@ -150,3 +151,20 @@ def test_compare_rejects_a_short_record():
     bits = [0] * (model_bench.COUNTED - 1)
     with pytest.raises(model_bench.ModelError, match="counted cycles"):
         model_bench.compare(bits, [0] * model_bench.COUNTED, 0.0)
+
+
+def test_inband_parts_of_known_parameters():
+    print("in-band noise parts of known model parameters")
+    parameters = {"clock": 1.024e6, "noise_floor_hz": 15.625, "b1": 0.2, "ktc1": 8.0e-9, "sampled1": 5.0e-9,
+                  "noise1_white": 5.0e-16, "noise1_flicker": 5.0e-12, "noise1_exponent": 0.85,
+                  "noise2_white": 4.0e-15, "ktc2": 4.0e-8, "sampled2": 1.6e-8}
+    parts = model_bench.inband_parts(parameters)
+    assert parts["ktc_inband_v2"] == pytest.approx(8.0e-9 / 128)
+    assert parts["ota1_sampled_inband_v2"] == pytest.approx(5.0e-9 / 128)
+    assert parts["ota1_white_inband_v2"] == pytest.approx(5.0e-16 * 4000)
+    # an exponent near 1 gives the logarithm of the band over the lowest bin
+    parameters["noise1_exponent"] = 1.0 - 1e-9
+    assert model_bench.inband_parts(parameters)["ota1_flicker_inband_v2"] == pytest.approx(
+        5.0e-12 * math.log(4000 / 15.625), rel=1e-6)
+    per_cycle = 4.0e-15 * 512e3 + 4.0e-8 + 1.6e-8
+    assert parts["ota2_inband_v2"] == pytest.approx(per_cycle * math.pi ** 2 / (3 * 0.04 * 128 ** 3))

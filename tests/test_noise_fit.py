@@ -51,6 +51,43 @@ def write_run(folder, ota="ota1", density=None, out_cm_mv=0.0, temp_c=27.0, capa
             handle.write(f"{name} = {value}\n")
     with open(os.path.join(folder, f"{ota}_noise_parts.txt"), "w") as handle:
         handle.write(summary() if parts is None else parts)
+    write_sampled(folder, ota)
+
+
+# a one-pole output density at the summing nodes, and a 10% share of the bench's switches
+SAMPLED_DENSITY = 6e-16
+SAMPLED_POLE_HZ = 8e6
+SWITCH_SHARE = 0.1
+
+
+def one_pole(frequency, density=SAMPLED_DENSITY, pole=SAMPLED_POLE_HZ):
+    return density / (1 + (frequency / pole) ** 2)
+
+
+def one_pole_integral(low, high, density=SAMPLED_DENSITY, pole=SAMPLED_POLE_HZ):
+    return density * pole * (math.atan(high / pole) - math.atan(low / pole))
+
+
+def sampled_summary(switch_share=SWITCH_SHARE, total=7e-5):
+    switch = total * math.sqrt(switch_share / 2)
+    rest = total * math.sqrt(1 - switch_share)
+    return "\n".join([
+        f"onoise_total = {total:.10e}",
+        f"onoise_total.m.xswitch_bottom_p.xn.msky130_fd_pr__nfet_01v8 = {switch:.10e}",
+        f"onoise_total.m.xswitch_bottom_p.xn.msky130_fd_pr__nfet_01v8.id = {switch:.10e}",
+        f"onoise_total.m.xswitch_bottom_n.xn.msky130_fd_pr__nfet_01v8.id = {switch:.10e}",
+        f"onoise_total.m.xdut.x3.msky130_fd_pr__nfet_01v8.id = {rest:.10e}",
+    ]) + "\n"
+
+
+def write_sampled(folder, ota, frequency=None, parts=None):
+    frequency = grid(512e3, 5.12e9) if frequency is None else frequency
+    with open(os.path.join(folder, f"{ota}_sampled.txt"), "w") as handle:
+        handle.write(" frequency onoise_spectrum\n")
+        for f, s in zip(frequency, one_pole(frequency)):
+            handle.write(f" {f:.10e} {math.sqrt(s):.10e}\n")
+    with open(os.path.join(folder, f"{ota}_sampled_parts.txt"), "w") as handle:
+        handle.write(sampled_summary() if parts is None else parts)
 
 
 def summary(bias=3e-6, trim=4e-6, other=12e-6, extracted=False):
@@ -209,6 +246,41 @@ def test_whole_run_of_ota1(tmp_path):
     assert figures["inband_1hz_v2"] == pytest.approx(exact_integral(WHITE, FLICKER, EXPONENT, 1.0, 4e3), rel=2e-3)
     assert figures["ktc1"] == pytest.approx(ktc.ktc1(-40.0, 2.25e-12), rel=1e-5)
     assert figures["trimdac_share_pct"] > 0
+    assert figures["sampled1"] == pytest.approx(0.9 * one_pole_integral(512e3, 1e9), rel=1e-3)
+    assert figures["sampled_switch_share_pct"] == pytest.approx(10.0, rel=1e-6)
+
+
+def test_sampled_variance_of_a_one_pole_spectrum():
+    print("sampled variance of a one-pole spectrum above half the clock")
+    frequency = grid(512e3, 5.12e9)
+    sampled, share = noise_fit.sampled_variance(frequency, one_pole(frequency), sampled_summary(0.25))
+    assert share == pytest.approx(0.25, rel=1e-6)
+    assert sampled == pytest.approx(0.75 * one_pole_integral(512e3, 1e9), rel=1e-3)
+    # nearly the whole one-pole area above the clock, pi/2 times the density times the pole
+    assert sampled == pytest.approx(0.75 * SAMPLED_DENSITY * math.pi / 2 * SAMPLED_POLE_HZ, rel=0.08)
+
+
+def test_sampled_spectrum_short_of_the_top_fails():
+    print("a sampled spectrum that stops below 1 GHz fails")
+    frequency = grid(512e3, 5.12e8)
+    with pytest.raises(noise_fit.NoiseError):
+        noise_fit.sampled_variance(frequency, one_pole(frequency), sampled_summary())
+
+
+def test_sampled_summary_without_switches_fails():
+    print("a sampled summary without the bench's switches fails")
+    frequency = grid(512e3, 5.12e9)
+    with pytest.raises(noise_fit.NoiseError):
+        noise_fit.sampled_variance(frequency, one_pole(frequency), sampled_summary().replace("xswitch", "xother"))
+
+
+def test_missing_sampled_spectrum_fails(tmp_path):
+    print("a run without its sampled spectrum fails")
+    write_run(tmp_path)
+    os.remove(os.path.join(tmp_path, "ota1_sampled.txt"))
+    result = run_script("ota1", "--dir", str(tmp_path))
+    assert result.returncode == 1
+    assert result.stdout.count(" = ") == 0
 
 
 def test_second_integrator_is_referred_to_x1(tmp_path):
@@ -220,6 +292,7 @@ def test_second_integrator_is_referred_to_x1(tmp_path):
     assert figures["noise2_white"] == pytest.approx(1.96 * WHITE, rel=0.01)
     assert figures["noise2_flicker"] == pytest.approx(1.96 * FLICKER, rel=0.01)
     assert figures["ktc2"] == pytest.approx(ktc.ktc2(27.0), rel=1e-5)
+    assert figures["sampled2"] == pytest.approx(1.96 * 0.9 * one_pole_integral(512e3, 1e9), rel=1e-3)
     assert "trimdac_share_pct" not in figures
 
 
