@@ -41,10 +41,25 @@ ccmp_n x2n 0 20f
 * release instant for the measurement script
 vrelease release 0 {release}
 
+* Replicas of the pair and the NMOS cascodes at copies of their terminal
+* voltages give vdsat, because a drawn ota2 is extracted with renumbered devices.
+brgp rgp 0 v = v(xint2.sump)
+brgn rgn 0 v = v(xint2.sumn)
+brtail rtail 0 v = v(xint2.xota.tail)
+brdp rdp 0 v = v(xint2.xota.dp)
+brdn rdn 0 v = v(xint2.xota.dn)
+brcasc rcasc 0 v = v(xint2.xota.casc_gate)
+broutp routp 0 v = v(x2n)
+broutn routn 0 v = v(x2p)
+xrinp rdn rgp rtail 0 sky130_fd_pr__nfet_01v8 w=18 l=2.5 nf=2 ad=5.22 as=5.22 pd=37.16 ps=37.16
+xrinn rdp rgn rtail 0 sky130_fd_pr__nfet_01v8 w=18 l=2.5 nf=2 ad=5.22 as=5.22 pd=37.16 ps=37.16
+xrcnp routp rcasc rdp 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xrcnn routn rcasc rdn 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+
 .control
 save v(release) v(p1e) v(p2e) v(xint2.xota.tail) v(xint2.xota.dp) v(xint2.xota.dn) v(x2p) v(x2n)
-+ @m.xint2.xota.xinp.msky130_fd_pr__nfet_01v8[vdsat] @m.xint2.xota.xinn.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xint2.xota.xcnp.msky130_fd_pr__nfet_01v8[vdsat] @m.xint2.xota.xcnn.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xrinp.msky130_fd_pr__nfet_01v8[vdsat] @m.xrinn.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xrcnp.msky130_fd_pr__nfet_01v8[vdsat] @m.xrcnn.msky130_fd_pr__nfet_01v8[vdsat]
 + v(xint2.sump) v(xint2.sumn) v(vcm_in)
 set wr_singlescale
 set wr_vecnames
@@ -56,10 +71,10 @@ let vds_inp = v(xint2.xota.dn) - v(xint2.xota.tail)
 let vds_inn = v(xint2.xota.dp) - v(xint2.xota.tail)
 let vds_cnp = v(x2n) - v(xint2.xota.dp)
 let vds_cnn = v(x2p) - v(xint2.xota.dn)
-let vdsat_inp = @m.xint2.xota.xinp.msky130_fd_pr__nfet_01v8[vdsat]
-let vdsat_inn = @m.xint2.xota.xinn.msky130_fd_pr__nfet_01v8[vdsat]
-let vdsat_cnp = @m.xint2.xota.xcnp.msky130_fd_pr__nfet_01v8[vdsat]
-let vdsat_cnn = @m.xint2.xota.xcnn.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_inp = @m.xrinp.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_inn = @m.xrinn.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_cnp = @m.xrcnp.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_cnn = @m.xrcnn.msky130_fd_pr__nfet_01v8[vdsat]
 let sum_cm = (v(xint2.sump) + v(xint2.sumn))/2 - v(vcm_in)
 let x2 = v(x2p) - v(x2n)
 wrdata ota2_reset.txt v(release) v(p1e) v(p2e) vds_inp vds_inn vdsat_inp vdsat_inn

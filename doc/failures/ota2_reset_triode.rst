@@ -83,6 +83,7 @@ from 353 mV. The NMOS cascodes keep at least 344 mV of margin (ff_hot), so
 the headroom that the summing nodes take after reset falls on them and not on
 the pair.
 
-The bench reads vdsat through the device's own vector
-(``@m.xint2.xota.xinp...[vdsat]``), so it needs ota2's schematic. It must be
-rewritten to read a labelled net if ota2 is drawn.
+The bench read vdsat through the device's own vector
+(``@m.xint2.xota.xinp...[vdsat]``), which only ota2's schematic has. Since
+ota2 is drawn it reads replicas instead (see the note on the reset bench of
+the second OTA on the extracted netlist).
