@@ -3,25 +3,25 @@
 
 * tail, 5 uA, of which the cascode gate's diode takes 0.4 uA
 * IC 0.39, L 1
-xtail tail vbn_tail vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtail tail vbn_tail vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
 * input pair, at the current density of the first OTA's pair
 * IC 0.46, L 2.5
-xinp dn inp tail vss sky130_fd_pr__nfet_01v8 w=18 l=2.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xinp dn inp tail vss sky130_fd_pr__nfet_01v8 w=18 l=2.5 nf=2 ad=5.22 as=5.22 pd=37.16 ps=37.16
 * IC 0.46, L 2.5
-xinn dp inn tail vss sky130_fd_pr__nfet_01v8 w=18 l=2.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xinn dp inn tail vss sky130_fd_pr__nfet_01v8 w=18 l=2.5 nf=2 ad=5.22 as=5.22 pd=37.16 ps=37.16
 
 * NMOS cascodes
 * IC 0.44, L 0.5: at 2 um the pair kept 40 mV less drain-source voltage
-xcnp outp casc_gate dp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcnp outp casc_gate dp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 * IC 0.44, L 0.5
-xcnn outn casc_gate dn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcnn outn casc_gate dn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * PMOS cascodes
 * IC 1.1, L 0.5
-xcpp outp vbp_casc lp vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.58 ps=15.58
+xcpp outp vbp_casc lp vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 nf=2 ad=2.18 as=2.18 pd=16.16 ps=16.16
 * IC 1.1, L 0.5
-xcpn outn vbp_casc ln vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.58 ps=15.58
+xcpn outn vbp_casc ln vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 nf=2 ad=2.18 as=2.18 pd=16.16 ps=16.16
 
 * self-cascode loads, 5 fingers a side of the bias replica's width
 * upper device in triode, L 1
@@ -44,11 +44,4 @@ xcdio casc_gate casc_gate tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as
 * common-mode feedback
 xcmfb outp outn cmfb vcm_out vb_cm p1 p1b p2 p2b vdd vss cmfb
 
-* wire loads between blocks
-* estimate
-cwcmfb cmfb vss 5f
-* estimate
-cwoutp outp vss 5f
-* estimate
-cwoutn outn vss 5f
 .ends ota2

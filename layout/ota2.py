@@ -1,0 +1,165 @@
+#!/usr/bin/env python3
+"""Second OTA layout"""
+
+import importlib.util
+import os
+import sys
+
+import gdstk
+
+# load the drawing primitives of ota1
+HERE = os.path.dirname(os.path.abspath(__file__))
+spec = importlib.util.spec_from_file_location("ota1_layout", os.path.join(HERE, "ota1.py"))
+ota1 = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(ota1)
+Segment = ota1.Segment
+
+# device sizes of ota2, cmfb and tgate: total width, length, fingers
+SIZES = {
+    "tail": (20, 1, 2),
+    "pair": (18, 2.5, 2),
+    "ncasc": (4, 0.5, 2),
+    "pcasc": (7.5, 0.5, 2),
+    "load_upper": (11.75, 1, 5),
+    "load_lower": (11.75, 0.5, 5),
+    "casc_diode": (0.42, 8, 1),
+    "casc_source": (8, 4, 4),
+    "tgate_n": (10, 0.15, 1),
+    "tgate_p": (20, 0.15, 1),
+}
+
+PORTS = ("inp inn outp outn cmfb vbn_tail vbp_casc vbp_dac vcm_out vb_cm "
+         "p1 p1b p2 p2b vdd vss").split()
+
+# Five fingers a side cannot be interleaved about a shared centre in one row,
+# so the load fingers stand on eleven equal slots with a dummy in the middle,
+# in an order whose slots sum alike for both sides.
+LOAD_ORDER = "ABABBDABAAB"
+
+
+def finger_width(name):
+    width, length, fingers = SIZES[name]
+    finger = ota1.snap(width / fingers)
+    if abs(finger * fingers - width) > 0.002 * width:
+        raise ValueError(f"{name}: {width} um does not split into {fingers} fingers on the grid")
+    return finger, length, fingers
+
+
+def split_aba(kind, name, gate, sides, supply):
+    """One device of a pair in the middle and the other halved at both ends, ABA, with dummies"""
+    w, l, n = finger_width(name)
+    (drain_a, source_a), (drain_b, source_b) = sides
+    segments = []
+    for drain, source, count in ((drain_a, source_a, n // 2), (drain_b, source_b, n),
+                                 (drain_a, source_a, n // 2)):
+        segments += ota1.with_dummies(kind, w, l, *ota1.alternating(count, gate, source, drain), supply)
+    return segments
+
+
+def slotted(kind, name, gate, sides, supply):
+    """Single fingers in the slots of LOAD_ORDER, each on its own diffusion, dummies at the ends"""
+    w, l, _ = finger_width(name)
+    (drain_a, source_a), (drain_b, source_b) = sides
+    middle = len(LOAD_ORDER) // 2
+    segments = [Segment(kind, w, l, [supply], [supply, supply], gap=ota1.DUMMY_GAP)]
+    for index, letter in enumerate(LOAD_ORDER):
+        if letter == "D":
+            gates, strips = [supply], [supply, supply]
+        else:
+            drain, source = (drain_a, source_a) if letter == "A" else (drain_b, source_b)
+            gates = [gate]
+            strips = [source, drain] if index < middle else [drain, source]
+        segments.append(Segment(kind, w, l, gates, strips, gap=ota1.DUMMY_GAP))
+    segments.append(Segment(kind, w, l, [supply], [supply, supply], gap=ota1.DUMMY_GAP))
+    return segments
+
+
+def band_segments():
+    """The rows of devices from bottom to top: (kind, supply, segments)"""
+    bands = []
+
+    # place the tail and the cascode-gate diode
+    w, l, n = finger_width("tail")
+    segments = ota1.with_dummies("n", w, l, *ota1.alternating(n, "vbn_tail", "vss", "tail"), "vss")
+    wd, ld, _ = finger_width("casc_diode")
+    segments.append(Segment("n", wd, ld, ["casc_gate"], ["tail", "casc_gate"]))
+
+    # interleave the input pair in the same row, ABBA with dummies
+    w, l, n = finger_width("pair")
+    gates, strips = ota1.interleaved("ABBA" * (n // 2), {"A": "inp", "B": "inn"},
+                                     {"A": "dn", "B": "dp"}, "tail")
+    segments += ota1.with_dummies("n", w, l, gates, strips, "vss")
+    bands.append(("n", "vss", segments))
+
+    # split the NMOS cascodes, ABA
+    bands.append(("n", "vss", split_aba("n", "ncasc", "casc_gate", (("outp", "dp"), ("outn", "dn")), "vss")))
+
+    # split the PMOS cascodes, ABA, and add the cascode-gate source beside them
+    segments = split_aba("p", "pcasc", "vbp_casc", (("outp", "lp"), ("outn", "ln")), "vdd")
+    w, l, n = finger_width("casc_source")
+    segments += ota1.with_dummies("p", w, l, *ota1.alternating(n, "vbp_dac", "vdd", "casc_gate"), "vdd")
+    bands.append(("p", "vdd", segments))
+
+    # slot the lower and upper devices of the composite loads
+    bands.append(("p", "vdd", slotted("p", "load_lower", "cmfb", (("lp", "map"), ("ln", "man")), "vdd")))
+    bands.append(("p", "vdd", slotted("p", "load_upper", "cmfb", (("map", "vdd"), ("man", "vdd")), "vdd")))
+
+    # place the CMFB switches, the pfet and nfet halves of each transmission gate
+    for kind, supply, size, index in (("p", "vdd", "tgate_p", 3), ("n", "vss", "tgate_n", 2)):
+        w, l, n = finger_width(size)
+        segments = []
+        for gate in ota1.TGATES:
+            gates, strips = ota1.alternating(n, gate[index], gate[0], gate[1])
+            segments.append(Segment(kind, w, l, gates, strips))
+        bands.append((kind, supply, segments))
+    return bands
+
+
+def draw_columns(drawing, tracks):
+    """Join every net's tracks by a met3 column left of the bands, and label the ports"""
+    by_net = {}
+    for net, y, x0, x1 in tracks:
+        by_net.setdefault(net, []).append((y, x0, x1))
+    column_nets = PORTS + sorted(net for net, found in by_net.items()
+                                 if net not in PORTS and len(found) > 1)
+    column_x = {net: -1.0 - ota1.COLUMN_PITCH * index for index, net in enumerate(column_nets)}
+    for net, found in by_net.items():
+        for y, x0, x1 in found:
+            if net in column_x:
+                x0 = column_x[net]
+                drawing.square(ota1.VIA2, x0, y, 0.2)
+            drawing.box(ota1.MET2, x0 - 0.3, y - ota1.TRACK / 2, x1 + 0.3, y + ota1.TRACK / 2)
+    for net in column_nets:
+        x = column_x[net]
+        ys = [y for y, _, _ in by_net[net]]
+        drawing.box(ota1.MET3, x - ota1.COLUMN / 2, min(ys) - 0.3, x + ota1.COLUMN / 2, max(ys) + 0.3)
+        drawing.box(ota1.MET3_PIN, x - ota1.COLUMN / 2, min(ys) - 0.3, x + ota1.COLUMN / 2, min(ys) + 0.3)
+        if net in PORTS:
+            drawing.label(net, x, min(ys))
+
+
+def build():
+    drawing = ota1.Drawing("ota2")
+    tracks = []
+    y = 0.0
+    for kind, supply, segments in band_segments():
+        y, _ = ota1.draw_band(drawing, kind, supply, segments, y, tracks)
+        y += ota1.BAND_GAP
+    ota1.draw_caps(drawing, y, tracks)
+    draw_columns(drawing, tracks)
+    library = gdstk.Library("ota2", unit=1e-6, precision=1e-9)
+    library.add(drawing.cell)
+    return library, drawing.fingers
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: ota2.py OUTPUT.gds")
+    library, _ = build()
+    library.write_gds(sys.argv[1])
+    (x0, y0), (x1, y1) = library.cells[0].bounding_box()
+    print(f"ota2: {x1 - x0:.2f} x {y1 - y0:.2f} um, written to {sys.argv[1]}")
+
+
+if __name__ == "__main__":
+    main()
