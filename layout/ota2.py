@@ -31,6 +31,12 @@ SIZES = {
 PORTS = ("inp inn outp outn cmfb vbn_tail vbp_casc vbp_dac vcm_out vb_cm "
          "p1 p1b p2 p2b vdd vss").split()
 
+# met3 columns from the right, each differential pair mirrored about a net
+# between its halves so that both halves see the same neighbours
+COLUMNS = ("vss inp vbn_tail inn vdd outp cmfb outn vb_cm vcm_out vbp_casc vbp_dac p1 p1b p2 p2b "
+           "dn casc_gate dp lp man map ln "
+           "oap gap obp gbp gbn obn gan oan").split()
+
 # Five fingers a side cannot be interleaved about a shared centre in one row,
 # so the load fingers stand on eleven equal slots with a dummy in the middle,
 # in an order whose slots sum alike for both sides.
@@ -46,13 +52,15 @@ def finger_width(name):
 
 
 def split_aba(kind, name, gate, sides, supply):
-    """One device of a pair in the middle and the other halved at both ends, ABA, with dummies"""
+    """One device of a pair in the middle and the other halved at both ends, ABA, one dummy between sections"""
     w, l, n = finger_width(name)
     (drain_a, source_a), (drain_b, source_b) = sides
-    segments = []
+    segments = [Segment(kind, w, l, [supply], [supply, supply], gap=ota1.DUMMY_GAP)]
     for drain, source, count in ((drain_a, source_a, n // 2), (drain_b, source_b, n),
                                  (drain_a, source_a, n // 2)):
-        segments += ota1.with_dummies(kind, w, l, *ota1.alternating(count, gate, source, drain), supply)
+        gates, strips = ota1.alternating(count, gate, source, drain)
+        segments.append(Segment(kind, w, l, gates, strips, gap=ota1.DUMMY_GAP))
+        segments.append(Segment(kind, w, l, [supply], [supply, supply], gap=ota1.DUMMY_GAP))
     return segments
 
 
@@ -120,8 +128,9 @@ def draw_columns(drawing, tracks):
     by_net = {}
     for net, y, x0, x1 in tracks:
         by_net.setdefault(net, []).append((y, x0, x1))
-    column_nets = PORTS + sorted(net for net, found in by_net.items()
-                                 if net not in PORTS and len(found) > 1)
+    joined = {net for net, found in by_net.items() if len(found) > 1}
+    column_nets = [net for net in COLUMNS if net in PORTS or net in joined]
+    column_nets += sorted((joined | set(PORTS)) - set(column_nets))
     column_x = {net: -1.0 - ota1.COLUMN_PITCH * index for index, net in enumerate(column_nets)}
     for net, found in by_net.items():
         for y, x0, x1 in found:
