@@ -79,11 +79,11 @@ build/layout/ota2.gds: layout/ota2.py layout/ota1.py
 	@mkdir -p build/layout
 	$(PYTHON) layout/ota2.py $@
 
-# the committed picture of the layout, drawn by KLayout
-layout-png: doc/ota1_layout.png
+# the committed pictures of the layouts, drawn by KLayout
+layout-png: doc/ota1_layout.png doc/ota2_layout.png
 
-doc/ota1_layout.png: build/layout/ota1.gds layout/plot_layout.py
-	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/ota1.gds -rd png=$@ \
+doc/%_layout.png: build/layout/%.gds layout/plot_layout.py
+	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@ \
 		-rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 signoff: design layout model calibrate
