@@ -1,9 +1,9 @@
 Layout of the first OTA
 =======================
 
-The first OTA (ota1) is the only drawn block. It is drawn as one flat cell,
-``ota1``, with its common-mode feedback, its trim DAC and the transmission
-gates of the feedback inside it. ``layout/ota1.py`` writes the cell with gdstk
+The first OTA (ota1) is drawn as one flat cell, ``ota1``, with its
+common-mode feedback, its trim DAC and the transmission gates of the feedback
+inside it. ``layout/ota1.py`` writes the cell with gdstk
 to ``build/layout/ota1.gds`` (``make layout``), and ``signoff/ota1.toml``
 checks it with DRC in Magic and KLayout, netgen LVS against
 ``design/ota1.sp`` and C-only extraction in Magic. Every bench of

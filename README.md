@@ -14,8 +14,9 @@ Every block is a hand-written ngspice subcircuit, and the whole modulator
 converts on transistors at all three corners. The first OTA, with its CMFB and
 trim DAC, is drawn by `layout/ota1.py` (gdstk), passes DRC in Magic and
 KLayout and LVS in netgen (`signoff/ota1.toml`), and every bench that uses it
-simulates its extracted netlist. The other blocks are simulated from their
-schematics. A real-number SystemVerilog model of the loop, run in Verilator,
+simulates its extracted netlist. The second OTA, with its CMFB, is drawn and
+checked in the same way (`layout/ota2.py`, `signoff/ota2.toml`). The other
+blocks are simulated from their schematics. A real-number SystemVerilog model of the loop, run in Verilator,
 takes its parameters from the block benches at each corner and carries the
 long records: the SNDR at ss_cold and the calibration of 30 mismatch samples.
 The calibration controller (`rtl/cal_ctrl.sv`) runs around that model and
@@ -41,7 +42,7 @@ plots, is `doc/datasheet.md`.
 | integrator1 | design/integrator1.sp | Cs1 = 2.0 pF, Ci1 = 10.0 pF a side, bottom-plate switches, calibration short, reset |
 | ota1 | design/ota1.sp | first OTA, 20 uA tail, with its CMFB and trim DAC, drawn by layout/ota1.py |
 | integrator2 | design/integrator2.sp | Cs2a = 0.625 pF, Cs2b = 0.25 pF, Ci2 = 1.0 pF a side |
-| ota2 | design/ota2.sp | second OTA, about a quarter of ota1's current |
+| ota2 | design/ota2.sp | second OTA, about a quarter of ota1's current, with its CMFB, drawn by layout/ota2.py |
 | cmfb | design/cmfb.sp | switched-capacitor common-mode feedback |
 | trimdac | design/trimdac.sp | 5-bit binary PMOS current DAC, about 1 mV a code at tt |
 | comparator | design/comparator.sp | StrongARM latch and NAND set-reset latch |
@@ -240,8 +241,8 @@ The project needs these tools on the machine:
 - ngspice (version 45 is used here) and the SKY130 kit under `$PDK_ROOT`
   (sky130A, with the sky130_fd_sc_hd cells for the bench's clock buffer).
 - Python 3 with numpy, matplotlib, pytest and gdstk, and GNU make.
-- Magic, netgen and KLayout, which `signoff` runs on the drawn ota1, and
-  KLayout for the picture of the layout.
+- Magic, netgen and KLayout, which `signoff` runs on the drawn OTAs, and
+  KLayout for the pictures of the layouts.
 - Verilator (5.046 is used here) for the model, the calibration run and the
   logic bench, and Icarus Verilog (13) for the reset test.
 - OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD, Yosys and the
@@ -261,13 +262,13 @@ Run the tests:
 
 `make test` runs the tests of the project's own measurements. CI (`.ci/run`)
 installs what the project uses, runs `make test`, and then runs every
-configuration in `signoff/` whole with `make signoff`, which first draws ota1
-(`make layout` writes `build/layout/ota1.gds`). CI prints its total CPU time at
+configuration in `signoff/` whole with `make signoff`, which first draws both
+OTAs (`make layout` writes `build/layout/ota1.gds` and `build/layout/ota2.gds`). CI prints its total CPU time at
 its end.
 
 | Target | What it does |
 |---|---|
-| `make layout-png` | redraws `doc/ota1_layout.png` from the layout |
+| `make layout-png` | redraws `doc/ota1_layout.png` and `doc/ota2_layout.png` from the layouts |
 | `make tables` | reruns the sizing sweeps and rewrites `sizing/tables/` |
 | `make sizing-report` | prints every IC label beside the IC that the tables give at the tt operating point, and fails on a label more than 10% off |
 | `make crossings` | runs each block's shortest bench at the four crossings of the ranges and writes `doc/crossings.rst` (`CORES=N` sets the cores) |
@@ -275,16 +276,16 @@ its end.
 | `make datasheet-plots` | draws the datasheet's plots into `doc/` from a sign-off run's bench folders (`SPEC=` names the run's `spec` folder, `RUN_LABEL=` the run as the plots cite it) |
 
 `signoff sim signoff/girdlesigma.toml BENCH --corner CORNER` runs one bench
-while you work, and `--schematic` runs it on ota1's schematic.
+while you work, and `--schematic` runs it on the OTAs' schematics.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | design/ | one subcircuit a file |
-| layout/ | the gdstk script of ota1 and the script of its picture |
+| layout/ | the gdstk scripts of ota1 and ota2 and the script of their pictures |
 | benches/ | ngspice decks and the measurement scripts that read their output |
 | sizing/ | inversion-coefficient sweeps, tables and width calculation |
 | signoff/ | the copy of the locked limits, the configuration and the pending list |
 | tests/ | tests of the measurements and the layout, with cases/ and the planted faults in faults/ |
-| doc/ | the design review, the changes to the plan, the layout of ota1 and the notes on design failures |
+| doc/ | the design review, the changes to the plan, the layouts of both OTAs and the notes on design failures |
