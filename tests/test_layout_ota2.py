@@ -142,3 +142,15 @@ def test_schematic_has_no_estimated_wire_loads():
     with open(os.path.join(ROOT, "design", "ota2.sp")) as schematic:
         capacitors = [line for line in schematic if line.lower().startswith("c")]
     assert capacitors == []
+
+
+@pytest.mark.parametrize("replica, instance", [
+    ("xrinp", "xinp"), ("xrinn", "xinn"), ("xrcnp", "xcnp"), ("xrcnn", "xcnn"),
+])
+def test_reset_bench_replicas_follow_the_schematic(replica, instance):
+    with open(os.path.join(ROOT, "design", "ota2.sp")) as schematic:
+        sizes = schematic_sizes(schematic.read())
+    with open(os.path.join(ROOT, "benches", "ota2_reset.sp")) as bench:
+        replicas = schematic_sizes(bench.read())
+    print(f"{replica} {replicas[replica]} against {instance} {sizes[instance]}")
+    assert replicas[replica] == sizes[instance]
