@@ -69,11 +69,15 @@ design: design/capacitor_arrays.sp
 design/capacitor_arrays.sp: design/capacitor_arrays.py
 	$(PYTHON) design/capacitor_arrays.py
 
-layout: build/layout/ota1.gds
+layout: build/layout/ota1.gds build/layout/comparator.gds
 
 build/layout/ota1.gds: layout/ota1.py
 	@mkdir -p build/layout
 	$(PYTHON) layout/ota1.py $@
+
+build/layout/comparator.gds: layout/comparator.py layout/ota1.py
+	@mkdir -p build/layout
+	$(PYTHON) layout/comparator.py $@
 
 # the committed picture of the layout, drawn by KLayout
 layout-png: doc/ota1_layout.png

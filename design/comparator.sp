@@ -43,8 +43,4 @@ xonnb onmid outp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xonpa outn setbb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic, min L
 xonpb outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic, min L
 
-* output wiring, estimate
-cwoutp outp vss 5f
-cwoutn outn vss 5f
-
 .ends comparator

@@ -1,0 +1,377 @@
+#!/usr/bin/env python3
+"""Comparator layout"""
+
+import importlib.util
+import os
+import sys
+
+import gdstk
+
+# load the drawing primitives of the first OTA's script
+_spec = importlib.util.spec_from_file_location(
+    "ota1_layout", os.path.join(os.path.dirname(os.path.abspath(__file__)), "ota1.py"))
+ota1 = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(ota1)
+
+from_ota1 = ("NWELL TAP LICON NSDM PSDM LI MCON MET1 VIA1 MET2 VIA2 MET3 MET3_PIN CUT CUT_PITCH "
+             "RING RING_MARGIN SEGMENT_GAP DUMMY_GAP BAND_GAP STUB TRACK TRACK_PITCH COLUMN "
+             "COLUMN_PITCH Segment cut_centres").split()
+globals().update({name: getattr(ota1, name) for name in from_ota1})
+
+PORTS = "inp inn clk outp outn vdd vss".split()
+
+# mirror partners, the net of the left half first
+PAIRS = [("inp", "inn"), ("sidea", "sideb"), ("latcha", "latchb"), ("seta", "setb"),
+         ("setab", "setbb"), ("outp", "outn"), ("opmid", "onmid")]
+INSTANCE_PAIRS = [
+    ("xinp", "xinn"), ("xlna", "xlnb"), ("xlpa", "xlpb"), ("xrla", "xrlb"), ("xrsa", "xrsb"),
+    ("xbuf1an", "xbuf1bn"), ("xbuf1ap", "xbuf1bp"), ("xbuf2an", "xbuf2bn"), ("xbuf2ap", "xbuf2bp"),
+    ("xopna", "xonna"), ("xopnb", "xonnb"), ("xoppa", "xonpa"), ("xoppb", "xonpb"),
+]
+MIRROR = {}
+for _first, _second in PAIRS + INSTANCE_PAIRS:
+    MIRROR[_first], MIRROR[_second] = _second, _first
+
+
+def mirrored(name):
+    return MIRROR.get(name, name)
+
+
+# left half of each row, from the outer edge to the axis: instances (one a gate),
+# width, length, gates, strips; "dummy" is one finger with every terminal on the supply
+NMOS_LEFT = [
+    (["xopna", "xopnb"], 0.84, 0.15, ["setab", "outn"], ["outp", "opmid", "vss"]),
+    (["xbuf2an"], 0.42, 0.15, ["seta"], ["setab", "vss"]),
+    (["xbuf1an"], 0.84, 0.15, ["latcha"], ["vss", "seta"]),
+    (["xlna"], 1.0, 0.15, ["latchb"], ["latcha", "sidea"]),
+    ("dummy", 4.0, 0.5),
+    (["xinp"], 4.0, 0.5, ["inp"], ["sidea", "tail"]),
+    ("dummy", 4.0, 0.5),
+]
+NMOS_CENTRE = (["xtail", "xtail"], 1.0, 0.15, ["clk", "clk"], ["vss", "tail", "vss"])
+PMOS_LEFT = [
+    (["xoppa", "xoppb"], 0.84, 0.15, ["setab", "outn"], ["vdd", "outp", "vdd"]),
+    (["xbuf2ap"], 0.84, 0.15, ["seta"], ["setab", "vdd"]),
+    (["xbuf1ap"], 0.42, 0.15, ["latcha"], ["vdd", "seta"]),
+    (["xlpa"], 1.0, 0.15, ["latchb"], ["latcha", "vdd"]),
+    (["xrla", "xrsa"], 0.42, 0.15, ["clk", "clk"], ["latcha", "vdd", "sidea"]),
+]
+ROWS = [("n", "vss", NMOS_LEFT, NMOS_CENTRE), ("p", "vdd", PMOS_LEFT, None)]
+
+# Crossing pairs need two lanes in a group. Their order flips from one row to the
+# next so that both nets get the same length of stubs.
+CROSSING_FIRST = [["latcha", "outp"], ["latchb", "outn"]]
+
+LANE_GAP = 0.5
+COLUMN_END = 0.3
+
+
+class Drawing(ota1.Drawing):
+    def __init__(self, name):
+        super().__init__(name)
+        self.wires = []
+        self.devices = []
+
+    def wire(self, net, layer, x0, y0, x1, y1):
+        self.box(layer, x0, y0, x1, y1)
+        self.wires.append((net, layer, abs(x1 - x0), abs(y1 - y0)))
+
+
+def wire_lengths(wires):
+    """Drawn metal length of each net: the long side of each of its met1, met2 and met3 boxes"""
+    lengths = {}
+    for net, _, width, height in wires:
+        lengths[net] = lengths.get(net, 0.0) + max(width, height)
+    return lengths
+
+
+# --- Placement ---------------------------------------------------------------------
+
+def segment_of(entry, supply, mirror):
+    if entry[0] == "dummy":
+        _, width, length = entry
+        return Segment("n" if supply == "vss" else "p", width, length, [supply], [supply, supply],
+                       gap=DUMMY_GAP), [None]
+    instances, width, length, gates, strips = entry
+    if mirror:
+        instances = [mirrored(name) for name in reversed(instances)]
+        gates = [mirrored(net) for net in reversed(gates)]
+        strips = [mirrored(net) for net in reversed(strips)]
+    kind = "n" if supply == "vss" else "p"
+    return Segment(kind, width, length, gates, strips), instances
+
+
+def place_row(kind, supply, left, centre):
+    """Segments of a row with their left x, mirror-symmetric about x = 0"""
+    left_segments = [segment_of(entry, supply, False) for entry in left]
+    half = 0.0
+    placed = []
+    if centre:
+        segment, instances = segment_of(centre, supply, False)
+        half = segment.span / 2
+        placed.append((segment, instances, -half))
+        half += SEGMENT_GAP
+    else:
+        half = SEGMENT_GAP / 2
+    x = -half
+    following = None
+    for index, (segment, instances) in enumerate(reversed(left_segments)):
+        if index:
+            x -= gap_between(segment, following)
+        x -= segment.span
+        placed.append((segment, instances, x))
+        mirror, mirror_instances = segment_of(left[len(left) - 1 - index], supply, True)
+        placed.append((mirror, mirror_instances, -x - segment.span))
+        following = segment
+    return sorted(placed, key=lambda item: item[2])
+
+
+def row_stubs(placed, supply):
+    """Stubs of a row's devices and ring corners, with the row's diffusion at y = 0"""
+    scratch = Drawing("scratch")
+    stubs = []
+    for segment, _, x in placed:
+        found, _ = segment.draw(scratch, x, 0.0)
+        stubs += found
+    outer = ring_outer(placed)
+    for x in (-outer + RING / 2, outer - RING / 2):
+        stubs.append(("down", supply, x, 0.0))
+    return stubs
+
+
+def gap_between(first, second):
+    """A dummy sits close to the device it shields, which has its size"""
+    shielding = (first.gap is not None or second.gap is not None) and (
+        first.width, first.length) == (second.width, second.length)
+    return DUMMY_GAP if shielding else SEGMENT_GAP
+
+
+def ring_outer(placed):
+    return max(x + segment.span for segment, _, x in placed) + RING_MARGIN + RING
+
+
+# --- Columns and lanes ------------------------------------------------------------------
+
+def plan(rows):
+    """Columns of the nets that join groups of tracks, and the lanes of every group"""
+    groups = []
+    for kind, supply, placed, stubs in rows:
+        groups.append([stub for stub in stubs if stub[0] == "down"])
+        groups.append([stub for stub in stubs if stub[0] == "up"])
+    found = {}
+    for group, stubs in enumerate(groups):
+        for _, net, x, _ in stubs:
+            found.setdefault(net, {}).setdefault(group, []).append(x)
+    wired = {net: by_group for net, by_group in found.items()
+             if net in PORTS or sum(len(xs) for xs in by_group.values()) > 1}
+
+    # find the pairs that cross the axis, which get supply shields on both sides
+    crossing = {}
+    for group in range(len(groups)):
+        crossing[group] = [(first, second) for first, second in PAIRS
+                           if any(x > 0 for x in wired.get(first, {}).get(group, []))]
+        if crossing[group]:
+            wired[rows[group // 2][1]].setdefault(group, [])
+
+    # place clk on the axis and every other column with its mirror image
+    columns = {"clk": [0.0]}
+    taken = [(0.0, min(wired["clk"]), max(wired["clk"]))]
+    wanted = []
+    for net, by_group in wired.items():
+        if net == "clk" or mirrored(net) != net and net not in dict(PAIRS):
+            continue
+        if len(by_group) < 2 and net not in PORTS:
+            continue
+        xs = [x for group_xs in by_group.values() for x in group_xs if x < 0]
+        target = sum(xs) / len(xs) if xs else -COLUMN_PITCH
+        wanted.append((abs(target), net, target, min(by_group), max(by_group)))
+    for _, net, target, first, last in sorted(wanted):
+        candidates = sorted(range(1, 200), key=lambda k: abs(-k * COLUMN_PITCH - target))
+        for slot in candidates:
+            x = -slot * COLUMN_PITCH
+            if all(abs(x - other) > COLUMN_PITCH / 2 or last + 1 < low or first > high + 1
+                   for other, low, high in taken):
+                break
+        taken += [(x, first, last), (-x, first, last)]
+        if mirrored(net) == net:
+            columns[net] = [x, -x]
+        else:
+            columns[net] = [x]
+            columns[mirrored(net)] = [-x]
+
+    # Give each group its lanes, nearest the row first, a mirrored pair sharing one.
+    # A pair that crosses the axis takes two lanes between supply shields.
+    lanes = []
+    for group in range(len(groups)):
+        supply = rows[group // 2][1]
+        extents = {}
+        for net, by_group in wired.items():
+            if group in by_group:
+                xs = by_group[group] + columns.get(net, [])
+                extents[net] = (min(xs), max(xs))
+        order = []
+        for net in [supply, "tail", "clk"] + [net for pair in PAIRS for net in pair]:
+            partner = mirrored(net)
+            if net not in extents or any(net in pair for pair in crossing[group]):
+                continue
+            if any(entry[0] == net for lane in order for entry in lane):
+                continue
+            if partner == net or partner not in extents:
+                order.append([(net, *extents[net])])
+            else:
+                order.append([(net, *extents[net]), (partner, *extents[partner])])
+        for first, second in crossing[group]:
+            if first not in CROSSING_FIRST[(group // 2) % 2]:
+                first, second = second, first
+            low = min(extents[first][0], extents[second][0], *columns[supply])
+            high = max(extents[first][1], extents[second][1], *columns[supply])
+            if not order or order[-1][0][0] != supply:
+                order.append([(supply, low, high)])
+            order += [[(first, *extents[first])], [(second, *extents[second])], [(supply, low, high)]]
+        if group % 2 == 0:
+            order.reverse()
+        lanes.append(order)
+    return wired, columns, lanes
+
+
+# --- Drawing ---------------------------------------------------------------------------
+
+def draw_row(drawing, kind, supply, placed, y_base, down_lanes, up_count):
+    """Draw a row of devices in its guard ring; return the stubs at their drawn height and the lane heights"""
+    down_y = [y_base + TRACK_PITCH / 2 + TRACK_PITCH * index for index in range(len(down_lanes))]
+    ring_y0 = y_base + TRACK_PITCH * len(down_lanes) + 0.3
+    inner_y0 = ring_y0 + RING
+    diff_y0 = inner_y0 + RING_MARGIN
+    outer = ring_outer(placed)
+    inner = outer - RING
+
+    stubs, top = [], diff_y0
+    first = len(drawing.fingers)
+    for segment, instances, x in placed:
+        found, bar_top = segment.draw(drawing, x, diff_y0)
+        stubs += found
+        top = max(top, bar_top)
+        for instance, finger in zip(instances, drawing.fingers[first:]):
+            if instance:
+                drawing.devices.append((instance, finger[3], finger[4], segment.width, segment.length))
+        first = len(drawing.fingers)
+    diff_top = diff_y0 + max(segment.width for segment, _, _ in placed)
+    diff_x1 = inner - RING_MARGIN
+    inner_y1 = top + RING_MARGIN
+    ring_y1 = inner_y1 + RING
+    up_y = [ring_y1 + 0.45 + TRACK_PITCH * index for index in range(up_count)]
+
+    # implant the devices, and ring them with taps of the opposite implant
+    device_implant, tap_implant = (NSDM, PSDM) if kind == "n" else (PSDM, NSDM)
+    drawing.box(device_implant, -diff_x1 - 0.125, diff_y0 - 0.125, diff_x1 + 0.125, diff_top + 0.125)
+    sides = [(-outer, ring_y0, outer, inner_y0), (-outer, inner_y1, outer, ring_y1),
+             (-outer, ring_y0, -inner, ring_y1), (inner, ring_y0, outer, ring_y1)]
+    for x0, y0, x1, y1 in sides:
+        drawing.box(ota1.TAP, x0, y0, x1, y1)
+        drawing.box(tap_implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    if kind == "p":
+        drawing.box(NWELL, -outer - 0.18, ring_y0 - 0.18, outer + 0.18, ring_y1 + 0.18)
+
+    # contact the ring, with li along its centre line
+    mid = RING / 2
+    for y in (ring_y0 + mid, inner_y1 + mid):
+        for xc in cut_centres(-outer, outer, CUT_PITCH, 0.12):
+            drawing.square(LICON, xc, y, CUT)
+        drawing.box(LI, -outer + 0.04, y - CUT / 2, outer - 0.04, y + CUT / 2)
+    for x in (-outer + mid, inner + mid):
+        for yc in cut_centres(inner_y0 + 0.2, inner_y1 - 0.2, CUT_PITCH, 0.0):
+            drawing.square(LICON, x, yc, CUT)
+        drawing.box(LI, x - CUT / 2, ring_y0 + 0.04, x + CUT / 2, ring_y1 - 0.04)
+        drawing.square(MCON, x, ring_y0 + mid, CUT)
+        stubs.append(("down", supply, x, ring_y0 + mid + CUT / 2 + 0.06))
+    top_y = ring_y1 + 0.3 + TRACK_PITCH * up_count + 0.2
+    return stubs, down_y, up_y, top_y, diff_y0
+
+
+def draw_stubs(drawing, stubs, lane_of, wired, diffusion_y):
+    """Run every stub of a wired net to its lane, and cover the contacts of the others"""
+    for direction, net, x, end in stubs:
+        if net not in wired:
+            drawing.wire(net, MET1, x - STUB / 2, diffusion_y - 0.06, x + STUB / 2, end)
+            continue
+        y = lane_of[(direction, net, x)]
+        if direction == "down":
+            drawing.wire(net, MET1, x - STUB / 2, y - 0.075 - 0.085, x + STUB / 2, end)
+        else:
+            drawing.wire(net, MET1, x - STUB / 2, end, x + STUB / 2, y + 0.075 + 0.085)
+        drawing.square(VIA1, x, y, 0.15)
+
+
+def build():
+    drawing = Drawing("comparator")
+
+    # place the rows and plan their wiring
+    rows = []
+    for kind, supply, left, centre in ROWS:
+        placed = place_row(kind, supply, left, centre)
+        rows.append((kind, supply, placed, row_stubs(placed, supply)))
+    wired, columns, lanes = plan(rows)
+
+    # draw the rows from the bottom, each with its lanes below and above
+    y = 0.0
+    placed_lanes = []
+    for index, (kind, supply, placed, _) in enumerate(rows):
+        down_order, up_order = lanes[2 * index], lanes[2 * index + 1]
+        stubs, down_y, up_y, y, diffusion_y = draw_row(drawing, kind, supply, placed, y, down_order, len(up_order))
+        placed_lanes += [(2 * index, height, lane) for lane, height in zip(down_order, down_y)]
+        placed_lanes += [(2 * index + 1, height, lane) for lane, height in zip(up_order, up_y)]
+
+        # run each stub to the lane of its net nearest the row
+        nearest = {}
+        row_top = max(down_y)
+        for group, height, lane in placed_lanes:
+            for net, _, _ in lane:
+                if group // 2 == index:
+                    key = (group, net)
+                    if key not in nearest or abs(height - row_top) < abs(nearest[key] - row_top):
+                        nearest[key] = height
+        lookup = {}
+        for direction, net, x, _ in stubs:
+            if net in wired:
+                lookup[(direction, net, x)] = nearest[(2 * index + (direction == "up"), net)]
+        draw_stubs(drawing, stubs, lookup, wired, diffusion_y)
+        y += BAND_GAP
+
+    # draw the tracks and drop them to their columns
+    heights = {}
+    for group, height, lane in placed_lanes:
+        for net, x0, x1 in lane:
+            drawing.wire(net, MET2, x0 - 0.3, height - TRACK / 2, x1 + 0.3, height + TRACK / 2)
+            for x in columns.get(net, []):
+                if x0 - 1e-6 <= x <= x1 + 1e-6:
+                    drawing.square(VIA2, x, height, 0.2)
+            heights.setdefault(net, []).append(height)
+
+    # draw the columns and label the ports on them
+    for net, xs in columns.items():
+        low, high = min(heights[net]) - COLUMN_END, max(heights[net]) + COLUMN_END
+        if high - low < 1.0:
+            high = low + 1.0
+        for x in xs:
+            drawing.wire(net, MET3, x - COLUMN / 2, low, x + COLUMN / 2, high)
+            if net in PORTS:
+                drawing.box(MET3_PIN, x - COLUMN / 2, low, x + COLUMN / 2, low + 2 * COLUMN_END)
+    for net in PORTS:
+        drawing.label(net, columns[net][0], min(heights[net]))
+
+    library = gdstk.Library("comparator", unit=1e-6, precision=1e-9)
+    library.add(drawing.cell)
+    return library, drawing
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: comparator.py OUTPUT.gds")
+    library, _ = build()
+    library.write_gds(sys.argv[1])
+    (x0, y0), (x1, y1) = library.cells[0].bounding_box()
+    print(f"comparator: {x1 - x0:.2f} x {y1 - y0:.2f} um, written to {sys.argv[1]}")
+
+
+if __name__ == "__main__":
+    main()

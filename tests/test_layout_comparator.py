@@ -1,0 +1,119 @@
+"""Tests of the comparator layout script"""
+
+import importlib.util
+import os
+
+import gdstk
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+spec = importlib.util.spec_from_file_location(
+    "comparator_layout", os.path.join(ROOT, "layout", "comparator.py"))
+comparator_layout = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(comparator_layout)
+
+# drawn metal of the two nets of a pair may differ by this share
+LENGTH_TOLERANCE = 0.01
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    print("drawing the comparator")
+    return comparator_layout.build()
+
+
+def mirror_faults(devices):
+    """Devices with no partner of the same size at the mirrored place"""
+    faults = []
+    for name, x, y, width, length in devices:
+        partner = comparator_layout.mirrored(name)
+        if not any(other == partner and other_x == pytest.approx(-x, abs=1e-3)
+                   and other_y == pytest.approx(y, abs=1e-3)
+                   and (other_width, other_length) == pytest.approx((width, length))
+                   for other, other_x, other_y, other_width, other_length in devices):
+            faults.append(name)
+    return faults
+
+
+def test_every_device_has_its_mirror_partner(drawn):
+    _, drawing = drawn
+    print(f"{len(drawing.devices)} fingers")
+    assert mirror_faults(drawing.devices) == []
+
+
+def test_moved_device_is_caught():
+    devices = [("xinp", -3.0, 5.0, 4.0, 0.5), ("xinn", 3.0, 5.0, 4.0, 0.5),
+               ("xlna", -6.0, 5.0, 1.0, 0.15), ("xlnb", 6.5, 5.0, 1.0, 0.15)]
+    assert mirror_faults(devices) == ["xlna", "xlnb"]
+
+
+def test_resized_device_is_caught():
+    devices = [("xinp", -3.0, 5.0, 4.0, 0.5), ("xinn", 3.0, 5.0, 4.2, 0.5)]
+    assert mirror_faults(devices) == ["xinp", "xinn"]
+
+
+@pytest.mark.parametrize("first, second", comparator_layout.PAIRS)
+def test_matched_nets_have_equal_metal(drawn, first, second):
+    _, drawing = drawn
+    lengths = comparator_layout.wire_lengths(drawing.wires)
+    print(f"{first} {lengths.get(first, 0):.2f} um, {second} {lengths.get(second, 0):.2f} um")
+    assert lengths.get(first, 0) == pytest.approx(lengths.get(second, 0), rel=LENGTH_TOLERANCE)
+
+
+def test_wired_pairs_are_drawn(drawn):
+    _, drawing = drawn
+    lengths = comparator_layout.wire_lengths(drawing.wires)
+    for net in ("sidea", "latcha", "seta", "setab", "outp", "inp"):
+        assert lengths.get(net, 0) > 1.0, net
+
+
+def test_every_port_labelled_in_order(drawn, tmp_path):
+    library, _ = drawn
+    path = tmp_path / "comparator.gds"
+    library.write_gds(str(path))
+    cell = gdstk.read_gds(str(path)).top_level()[0]
+    assert cell.name == "comparator"
+    for texttype in (5, 16):
+        texts = [label.text for label in cell.labels if (label.layer, label.texttype) == (70, texttype)]
+        print(f"met3 labels of purpose {texttype}: {texts}")
+        assert texts == comparator_layout.PORTS
+
+
+def test_ports_follow_the_subcircuit():
+    with open(os.path.join(ROOT, "design", "comparator.sp")) as schematic:
+        line = next(line for line in schematic if line.startswith(".subckt comparator"))
+    assert line.split()[2:] == comparator_layout.PORTS
+
+
+def schematic_sizes(text):
+    """w and l of every MOS line of a subcircuit, by instance name"""
+    sizes = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or not fields[0].startswith("x") or "fet_01v8" not in line:
+            continue
+        values = dict(field.split("=", 1) for field in fields if "=" in field)
+        try:
+            sizes[fields[0]] = (float(values["w"]), float(values["l"]))
+        except (KeyError, ValueError):
+            raise ValueError(f"{fields[0]}: no numeric w and l") from None
+    return sizes
+
+
+def test_drawn_sizes_follow_the_schematic(drawn):
+    _, drawing = drawn
+    with open(os.path.join(ROOT, "design", "comparator.sp")) as schematic:
+        sizes = schematic_sizes(schematic.read())
+    widths = {}
+    for name, _, _, width, length in drawing.devices:
+        assert length == pytest.approx(sizes[name][1]), name
+        widths[name] = widths.get(name, 0.0) + width
+    assert set(widths) == set(sizes)
+    for name, (width, _) in sorted(sizes.items()):
+        print(f"{name}: drawn {widths[name]} um against {width} um")
+        assert widths[name] == pytest.approx(width)
+
+
+def test_garbled_schematic_size_refused():
+    with pytest.raises(ValueError):
+        schematic_sizes("xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=two l=0.15\n")
