@@ -12,11 +12,14 @@ _spec = importlib.util.spec_from_file_location(
     "ota1_layout", os.path.join(os.path.dirname(os.path.abspath(__file__)), "ota1.py"))
 ota1 = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(ota1)
-
-from_ota1 = ("NWELL TAP LICON NSDM PSDM LI MCON MET1 VIA1 MET2 VIA2 MET3 MET3_PIN CUT CUT_PITCH "
-             "RING RING_MARGIN SEGMENT_GAP DUMMY_GAP BAND_GAP STUB TRACK TRACK_PITCH COLUMN "
-             "COLUMN_PITCH Segment cut_centres").split()
-globals().update({name: getattr(ota1, name) for name in from_ota1})
+Segment, cut_centres = ota1.Segment, ota1.cut_centres
+NWELL, TAP, NSDM, PSDM = ota1.NWELL, ota1.TAP, ota1.NSDM, ota1.PSDM
+LICON, LI, MCON, MET1, VIA1 = ota1.LICON, ota1.LI, ota1.MCON, ota1.MET1, ota1.VIA1
+MET2, VIA2, MET3, MET3_PIN = ota1.MET2, ota1.VIA2, ota1.MET3, ota1.MET3_PIN
+CUT, CUT_PITCH, STUB = ota1.CUT, ota1.CUT_PITCH, ota1.STUB
+RING, RING_MARGIN, SEGMENT_GAP, DUMMY_GAP, BAND_GAP = (
+    ota1.RING, ota1.RING_MARGIN, ota1.SEGMENT_GAP, ota1.DUMMY_GAP, ota1.BAND_GAP)
+TRACK, TRACK_PITCH, COLUMN, COLUMN_PITCH = ota1.TRACK, ota1.TRACK_PITCH, ota1.COLUMN, ota1.COLUMN_PITCH
 
 PORTS = "inp inn clk outp outn vdd vss".split()
 
@@ -38,7 +41,8 @@ def mirrored(name):
 
 
 # left half of each row, from the outer edge to the axis: instances (one a gate),
-# width, length, gates, strips; "dummy" is one finger with every terminal on the supply
+# width, length, gates, strips; "dummy" is one finger with every terminal on the
+# supply. The tail is drawn as two mirrored fingers of half its width.
 NMOS_LEFT = [
     (["xopna", "xopnb"], 0.84, 0.15, ["setab", "outn"], ["outp", "opmid", "vss"]),
     (["xbuf2an"], 0.42, 0.15, ["seta"], ["setab", "vss"]),
@@ -47,8 +51,8 @@ NMOS_LEFT = [
     ("dummy", 4.0, 0.5),
     (["xinp"], 4.0, 0.5, ["inp"], ["sidea", "tail"]),
     ("dummy", 4.0, 0.5),
+    (["xtail"], 1.0, 0.15, ["clk"], ["vss", "tail"]),
 ]
-NMOS_CENTRE = (["xtail", "xtail"], 1.0, 0.15, ["clk", "clk"], ["vss", "tail", "vss"])
 PMOS_LEFT = [
     (["xoppa", "xoppb"], 0.84, 0.15, ["setab", "outn"], ["vdd", "outp", "vdd"]),
     (["xbuf2ap"], 0.84, 0.15, ["seta"], ["setab", "vdd"]),
@@ -56,14 +60,14 @@ PMOS_LEFT = [
     (["xlpa"], 1.0, 0.15, ["latchb"], ["latcha", "vdd"]),
     (["xrla", "xrsa"], 0.42, 0.15, ["clk", "clk"], ["latcha", "vdd", "sidea"]),
 ]
-ROWS = [("n", "vss", NMOS_LEFT, NMOS_CENTRE), ("p", "vdd", PMOS_LEFT, None)]
-
-# Crossing pairs need two lanes in a group. Their order flips from one row to the
-# next so that both nets get the same length of stubs.
-CROSSING_FIRST = [["latcha", "outp"], ["latchb", "outn"]]
+ROWS = [("n", "vss", NMOS_LEFT), ("p", "vdd", PMOS_LEFT)]
 
 LANE_GAP = 0.5
+CROSSOVER = 0.65
 COLUMN_END = 0.3
+
+# the first column slot off the axis, clear of the crossovers
+FIRST_SLOT = 2
 
 
 class Drawing(ota1.Drawing):
@@ -74,14 +78,16 @@ class Drawing(ota1.Drawing):
 
     def wire(self, net, layer, x0, y0, x1, y1):
         self.box(layer, x0, y0, x1, y1)
-        self.wires.append((net, layer, abs(x1 - x0), abs(y1 - y0)))
+        x0, x1 = sorted((ota1.snap(x0), ota1.snap(x1)))
+        y0, y1 = sorted((ota1.snap(y0), ota1.snap(y1)))
+        self.wires.append((net, layer, x0, y0, x1, y1))
 
 
 def wire_lengths(wires):
     """Drawn metal length of each net: the long side of each of its met1, met2 and met3 boxes"""
     lengths = {}
-    for net, _, width, height in wires:
-        lengths[net] = lengths.get(net, 0.0) + max(width, height)
+    for net, _, x0, y0, x1, y1 in wires:
+        lengths[net] = lengths.get(net, 0.0) + max(x1 - x0, y1 - y0)
     return lengths
 
 
@@ -101,26 +107,18 @@ def segment_of(entry, supply, mirror):
     return Segment(kind, width, length, gates, strips), instances
 
 
-def place_row(kind, supply, left, centre):
+def place_row(kind, supply, left):
     """Segments of a row with their left x, mirror-symmetric about x = 0"""
-    left_segments = [segment_of(entry, supply, False) for entry in left]
-    half = 0.0
     placed = []
-    if centre:
-        segment, instances = segment_of(centre, supply, False)
-        half = segment.span / 2
-        placed.append((segment, instances, -half))
-        half += SEGMENT_GAP
-    else:
-        half = SEGMENT_GAP / 2
-    x = -half
+    x = -SEGMENT_GAP / 2
     following = None
-    for index, (segment, instances) in enumerate(reversed(left_segments)):
-        if index:
+    for entry in reversed(left):
+        segment, instances = segment_of(entry, supply, False)
+        if following:
             x -= gap_between(segment, following)
         x -= segment.span
         placed.append((segment, instances, x))
-        mirror, mirror_instances = segment_of(left[len(left) - 1 - index], supply, True)
+        mirror, mirror_instances = segment_of(entry, supply, True)
         placed.append((mirror, mirror_instances, -x - segment.span))
         following = segment
     return sorted(placed, key=lambda item: item[2])
@@ -165,20 +163,17 @@ def plan(rows):
     wired = {net: by_group for net, by_group in found.items()
              if net in PORTS or sum(len(xs) for xs in by_group.values()) > 1}
 
-    # find the pairs that cross the axis, which get supply shields on both sides
-    crossing = {}
+    # shield the pairs that cross the axis with the row's supply
     for group in range(len(groups)):
-        crossing[group] = [(first, second) for first, second in PAIRS
-                           if any(x > 0 for x in wired.get(first, {}).get(group, []))]
-        if crossing[group]:
+        if any(x > 0 for first, _ in PAIRS for x in wired.get(first, {}).get(group, [])):
             wired[rows[group // 2][1]].setdefault(group, [])
 
-    # place clk on the axis and every other column with its mirror image
-    columns = {"clk": [0.0]}
-    taken = [(0.0, min(wired["clk"]), max(wired["clk"]))]
+    # place every column with its mirror image, and keep the axis free for the crossovers
+    columns = {}
+    taken = []
     wanted = []
     for net, by_group in wired.items():
-        if net == "clk" or mirrored(net) != net and net not in dict(PAIRS):
+        if mirrored(net) != net and net not in dict(PAIRS):
             continue
         if len(by_group) < 2 and net not in PORTS:
             continue
@@ -186,7 +181,7 @@ def plan(rows):
         target = sum(xs) / len(xs) if xs else -COLUMN_PITCH
         wanted.append((abs(target), net, target, min(by_group), max(by_group)))
     for _, net, target, first, last in sorted(wanted):
-        candidates = sorted(range(1, 200), key=lambda k: abs(-k * COLUMN_PITCH - target))
+        candidates = sorted(range(FIRST_SLOT, 200), key=lambda k: abs(-k * COLUMN_PITCH - target))
         for slot in candidates:
             x = -slot * COLUMN_PITCH
             if all(abs(x - other) > COLUMN_PITCH / 2 or last + 1 < low or first > high + 1
@@ -200,7 +195,10 @@ def plan(rows):
             columns[mirrored(net)] = [-x]
 
     # Give each group its lanes, nearest the row first, a mirrored pair sharing one.
-    # A pair that crosses the axis takes two lanes between supply shields.
+    # A pair that crosses the axis takes two lanes and swaps them at the axis, so
+    # each lane holds the left part of one net and the mirrored part of the other.
+    # The crossover itself is not symmetric, so the crossing pairs lie furthest
+    # from the row, away from clk, with supply lanes between them.
     lanes = []
     for group in range(len(groups)):
         supply = rows[group // 2][1]
@@ -209,25 +207,26 @@ def plan(rows):
             if group in by_group:
                 xs = by_group[group] + columns.get(net, [])
                 extents[net] = (min(xs), max(xs))
-        order = []
-        for net in [supply, "tail", "clk"] + [net for pair in PAIRS for net in pair]:
+        order, crossing, done = [], [], set()
+        for net in ["clk", supply, "tail"] + [net for pair in PAIRS for net in pair]:
             partner = mirrored(net)
-            if net not in extents or any(net in pair for pair in crossing[group]):
+            if net not in extents or net in done or net == supply and not wired[net][group]:
                 continue
-            if any(entry[0] == net for lane in order for entry in lane):
-                continue
+            done.update((net, partner))
             if partner == net or partner not in extents:
                 order.append([(net, *extents[net])])
-            else:
+            elif extents[net][1] + TRACK + LANE_GAP / 2 < 0:
                 order.append([(net, *extents[net]), (partner, *extents[partner])])
-        for first, second in crossing[group]:
-            if first not in CROSSING_FIRST[(group // 2) % 2]:
-                first, second = second, first
-            low = min(extents[first][0], extents[second][0], *columns[supply])
-            high = max(extents[first][1], extents[second][1], *columns[supply])
-            if not order or order[-1][0][0] != supply:
-                order.append([(supply, low, high)])
-            order += [[(first, *extents[first])], [(second, *extents[second])], [(supply, low, high)]]
+            else:
+                low, high = extents[net]
+                reach = max(-low, high, *columns[supply])
+                shield = [(supply, -reach, reach)]
+                if not crossing:
+                    crossing.append(shield)
+                crossing.append([(net, low, -CROSSOVER), (partner, CROSSOVER, -low)])
+                crossing.append([(net, CROSSOVER, high), (partner, -high, -CROSSOVER)])
+                crossing.append(shield)
+        order += crossing
         if group % 2 == 0:
             order.reverse()
         lanes.append(order)
@@ -267,7 +266,7 @@ def draw_row(drawing, kind, supply, placed, y_base, down_lanes, up_count):
     sides = [(-outer, ring_y0, outer, inner_y0), (-outer, inner_y1, outer, ring_y1),
              (-outer, ring_y0, -inner, ring_y1), (inner, ring_y0, outer, ring_y1)]
     for x0, y0, x1, y1 in sides:
-        drawing.box(ota1.TAP, x0, y0, x1, y1)
+        drawing.box(TAP, x0, y0, x1, y1)
         drawing.box(tap_implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
     if kind == "p":
         drawing.box(NWELL, -outer - 0.18, ring_y0 - 0.18, outer + 0.18, ring_y1 + 0.18)
@@ -307,8 +306,8 @@ def build():
 
     # place the rows and plan their wiring
     rows = []
-    for kind, supply, left, centre in ROWS:
-        placed = place_row(kind, supply, left, centre)
+    for kind, supply, left in ROWS:
+        placed = place_row(kind, supply, left)
         rows.append((kind, supply, placed, row_stubs(placed, supply)))
     wired, columns, lanes = plan(rows)
 
@@ -321,19 +320,16 @@ def build():
         placed_lanes += [(2 * index, height, lane) for lane, height in zip(down_order, down_y)]
         placed_lanes += [(2 * index + 1, height, lane) for lane, height in zip(up_order, up_y)]
 
-        # run each stub to the lane of its net nearest the row
-        nearest = {}
-        row_top = max(down_y)
-        for group, height, lane in placed_lanes:
-            for net, _, _ in lane:
-                if group // 2 == index:
-                    key = (group, net)
-                    if key not in nearest or abs(height - row_top) < abs(nearest[key] - row_top):
-                        nearest[key] = height
+        # run each stub to the nearest lane that holds its net at its place
         lookup = {}
+        row_top = max(down_y)
         for direction, net, x, _ in stubs:
-            if net in wired:
-                lookup[(direction, net, x)] = nearest[(2 * index + (direction == "up"), net)]
+            if net not in wired:
+                continue
+            group = 2 * index + (direction == "up")
+            heights = [height for lane_group, height, lane in placed_lanes if lane_group == group
+                       for name, x0, x1 in lane if name == net and x0 - 1e-6 <= x <= x1 + 1e-6]
+            lookup[(direction, net, x)] = min(heights, key=lambda height: abs(height - row_top))
         draw_stubs(drawing, stubs, lookup, wired, diffusion_y)
         y += BAND_GAP
 
@@ -345,7 +341,35 @@ def build():
             for x in columns.get(net, []):
                 if x0 - 1e-6 <= x <= x1 + 1e-6:
                     drawing.square(VIA2, x, height, 0.2)
-            heights.setdefault(net, []).append(height)
+                    heights.setdefault(net, []).append(height)
+
+    # Swap the lanes of each crossing pair at the axis, one net on met2 and the
+    # other on met1. The nets trade layers from one row to the next, so that
+    # neither carries more met1 in all.
+    crossings = {}
+    for group, height, lane in placed_lanes:
+        for net, x0, x1 in lane:
+            if x1 == -CROSSOVER:
+                crossings.setdefault((group, net), [None, None])[0] = height
+            elif x0 == CROSSOVER:
+                crossings.setdefault((group, net), [None, None])[1] = height
+    for (group, net), (left, right) in crossings.items():
+        if net not in dict(PAIRS):
+            continue
+        over, under = (net, mirrored(net)) if group // 2 % 2 == 0 else (mirrored(net), net)
+        over_left, over_right = crossings[(group, over)]
+        under_left, under_right = crossings[(group, under)]
+        middle = (left + right) / 2
+        drawing.wire(over, MET2, -CROSSOVER, over_left - TRACK / 2, TRACK / 2, over_left + TRACK / 2)
+        drawing.wire(over, MET2, -TRACK / 2, over_left - TRACK / 2, TRACK / 2, over_right + TRACK / 2)
+        drawing.wire(over, MET2, -TRACK / 2, over_right - TRACK / 2, CROSSOVER, over_right + TRACK / 2)
+        for x, height in ((-CROSSOVER, under_left), (CROSSOVER, under_right)):
+            drawing.square(VIA1, x, height, 0.15)
+            toward = 1 if height > middle else -1
+            drawing.wire(under, MET1, x - STUB / 2, height + 0.16 * toward,
+                         x + STUB / 2, middle - STUB / 2 * toward)
+        drawing.wire(under, MET1, -CROSSOVER - STUB / 2, middle - STUB / 2,
+                     CROSSOVER + STUB / 2, middle + STUB / 2)
 
     # draw the columns and label the ports on them
     for net, xs in columns.items():

@@ -60,6 +60,27 @@ def test_matched_nets_have_equal_metal(drawn, first, second):
     assert lengths.get(first, 0) == pytest.approx(lengths.get(second, 0), rel=LENGTH_TOLERANCE)
 
 
+def unmirrored_wires(wires, spared):
+    """Wires with no wire of the mirrored net at the mirrored place, except within spared of the axis"""
+    drawn = {(net, layer, round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3))
+             for net, layer, x0, y0, x1, y1 in wires}
+    return sorted(wire for wire in drawn if max(-wire[2], wire[4]) > spared and (
+        comparator_layout.mirrored(wire[0]), wire[1], -wire[4], wire[3], -wire[2], wire[5]) not in drawn)
+
+
+def test_wires_mirror_away_from_the_crossovers(drawn):
+    _, drawing = drawn
+    spared = comparator_layout.CROSSOVER + comparator_layout.STUB / 2
+    print(f"{len(drawing.wires)} wires, crossovers within {spared} um of the axis")
+    assert unmirrored_wires(drawing.wires, spared) == []
+
+
+def test_unmatched_wire_is_caught():
+    wires = [("latcha", (68, 20), -3.0, 1.0, -2.0, 1.3), ("latchb", (68, 20), 2.0, 1.0, 3.0, 1.3),
+             ("seta", (68, 20), -5.0, 2.0, -4.0, 2.3), ("setb", (68, 20), 4.0, 2.5, 5.0, 2.8)]
+    assert [wire[0] for wire in unmirrored_wires(wires, 0.8)] == ["seta", "setb"]
+
+
 def test_wired_pairs_are_drawn(drawn):
     _, drawing = drawn
     lengths = comparator_layout.wire_lengths(drawing.wires)
