@@ -13,11 +13,13 @@ device is sized by the inversion-coefficient method.
 Every block is a hand-written ngspice subcircuit, and the whole modulator
 converts on transistors at all three corners. The first OTA, with its CMFB and
 trim DAC, is drawn by `layout/ota1.py` (gdstk), passes DRC in Magic and
-KLayout and LVS in netgen (`signoff/ota1.toml`), and every bench that uses it
-simulates its extracted netlist. The other blocks are simulated from their
-schematics. A real-number SystemVerilog model of the loop, run in Verilator,
-takes its parameters from the block benches at each corner and carries the
-long records: the SNDR at ss_cold and the calibration of 30 mismatch samples.
+KLayout and LVS in netgen (`signoff/ota1.toml`), and so does the comparator
+(`layout/comparator.py`, `signoff/comparator.toml`). Every bench that uses
+them simulates their extracted netlists. The other blocks are simulated from
+their schematics. A real-number SystemVerilog model of the loop, run in
+Verilator, takes its parameters from the block benches at each corner and
+carries the long records: the SNDR at ss_cold and the calibration of 30
+mismatch samples.
 The calibration controller (`rtl/cal_ctrl.sv`) runs around that model and
 goes through the OpenROAD flow on sky130hd.
 
@@ -44,7 +46,7 @@ plots, is `doc/datasheet.md`.
 | ota2 | design/ota2.sp | second OTA, about a quarter of ota1's current |
 | cmfb | design/cmfb.sp | switched-capacitor common-mode feedback |
 | trimdac | design/trimdac.sp | 5-bit binary PMOS current DAC, about 1 mV a code at tt |
-| comparator | design/comparator.sp | StrongARM latch and NAND set-reset latch |
+| comparator | design/comparator.sp | StrongARM latch and NAND set-reset latch, drawn by layout/comparator.py |
 | clkgen | design/clkgen.sp | non-overlapping phases with early phases, DAC select gates |
 | bias | design/bias.sp | mirrors from the 1 uA bench current, vcm_out and vcm_s dividers |
 | vcm_buffer | design/vcm_buffer.sp | vcm_in buffer, its feedback gate on a port for the loop bench |
@@ -240,8 +242,8 @@ The project needs these tools on the machine:
 - ngspice (version 45 is used here) and the SKY130 kit under `$PDK_ROOT`
   (sky130A, with the sky130_fd_sc_hd cells for the bench's clock buffer).
 - Python 3 with numpy, matplotlib, pytest and gdstk, and GNU make.
-- Magic, netgen and KLayout, which `signoff` runs on the drawn ota1, and
-  KLayout for the picture of the layout.
+- Magic, netgen and KLayout, which `signoff` runs on the drawn ota1 and
+  comparator, and KLayout for the picture of the layout.
 - Verilator (5.046 is used here) for the model, the calibration run and the
   logic bench, and Icarus Verilog (13) for the reset test.
 - OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD, Yosys and the
@@ -262,7 +264,8 @@ Run the tests:
 `make test` runs the tests of the project's own measurements. CI (`.ci/run`)
 installs what the project uses, runs `make test`, and then runs every
 configuration in `signoff/` whole with `make signoff`, which first draws ota1
-(`make layout` writes `build/layout/ota1.gds`). CI prints its total CPU time at
+and the comparator (`make layout` writes `build/layout/ota1.gds` and
+`build/layout/comparator.gds`). CI prints its total CPU time at
 its end.
 
 | Target | What it does |
@@ -287,4 +290,4 @@ while you work, and `--schematic` runs it on ota1's schematic.
 | sizing/ | inversion-coefficient sweeps, tables and width calculation |
 | signoff/ | the copy of the locked limits, the configuration and the pending list |
 | tests/ | tests of the measurements and the layout, with cases/ and the planted faults in faults/ |
-| doc/ | the design review, the changes to the plan, the layout of ota1 and the notes on design failures |
+| doc/ | the design review, the changes to the plan, the layouts of ota1 and the comparator and the notes on design failures |
