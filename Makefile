@@ -10,12 +10,20 @@ RUN := build/signoff/girdlesigma.sim.modulator/spec/modulator/$(CORNER)
 
 all: test
 
+# the Python packages of the tests, the layout scripts and the plots
+PACKAGES := pytest matplotlib numpy gdstk
+
+.PHONY: packages
+packages:
+	@$(PYTHON) -c "import pytest, matplotlib, numpy, gdstk" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --no-cache-dir $(PACKAGES)
+
 # the main job: the modulator converting a DC input on transistors
-modulator: design
+modulator: packages design layout
 	signoff sim $(CONFIG) modulator --corner $(CORNER)
 	$(PYTHON) benches/plot_modulator.py $(RUN)/modulator.txt build/modulator_$(CORNER).png
 
-test: design model calibrate
+test: packages design model calibrate
 	$(PYTHON) -m pytest -q tests
 
 tables:
@@ -69,18 +77,22 @@ design: design/capacitor_arrays.sp
 design/capacitor_arrays.sp: design/capacitor_arrays.py
 	$(PYTHON) design/capacitor_arrays.py
 
-layout: build/layout/ota1.gds build/layout/ota2.gds
+layout: build/layout/ota1.gds build/layout/ota2.gds build/layout/comparator.gds
 
-build/layout/ota1.gds: layout/ota1.py
+build/layout/ota1.gds: layout/ota1.py | packages
 	@mkdir -p build/layout
 	$(PYTHON) layout/ota1.py $@
 
-build/layout/ota2.gds: layout/ota2.py layout/ota1.py
+build/layout/ota2.gds: layout/ota2.py layout/ota1.py | packages
 	@mkdir -p build/layout
 	$(PYTHON) layout/ota2.py $@
 
+build/layout/comparator.gds: layout/comparator.py layout/ota1.py | packages
+	@mkdir -p build/layout
+	$(PYTHON) layout/comparator.py $@
+
 # the committed pictures of the layouts, drawn by KLayout
-layout-png: doc/ota1_layout.png doc/ota2_layout.png
+layout-png: doc/ota1_layout.png doc/ota2_layout.png doc/comparator_layout.png
 
 doc/%_layout.png: build/layout/%.gds layout/plot_layout.py
 	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@ \
