@@ -79,15 +79,15 @@ design/capacitor_arrays.sp: design/capacitor_arrays.py
 
 layout: build/layout/ota1.gds build/layout/ota2.gds build/layout/comparator.gds
 
-build/layout/ota1.gds: layout/ota1.py | packages
+build/layout/ota1.gds: layout/ota1.py layout/devices.py layout/cmfb.py | packages
 	@mkdir -p build/layout
 	$(PYTHON) layout/ota1.py $@
 
-build/layout/ota2.gds: layout/ota2.py layout/ota1.py | packages
+build/layout/ota2.gds: layout/ota2.py layout/devices.py layout/cmfb.py | packages
 	@mkdir -p build/layout
 	$(PYTHON) layout/ota2.py $@
 
-build/layout/comparator.gds: layout/comparator.py layout/ota1.py | packages
+build/layout/comparator.gds: layout/comparator.py layout/devices.py | packages
 	@mkdir -p build/layout
 	$(PYTHON) layout/comparator.py $@
 

@@ -3,12 +3,11 @@ first integrator offset in the calibration configuration
 .param period={1/1.024e6} t0=20n
 .param first={t0+6*period}
 
-* converting operating point, which the model bench takes from both OTAs
-.param out1_ic=1.0 out2_ic=1.0 summing_ic=0.787 cmfb1_ic=0.768 cmfb2_ic=0.768
+* converting operating point, which the model bench sets
+.param out1_ic=1.0 summing_ic=0.787 cmfb1_ic=0.768
 
 .include design/capacitor_arrays.sp
 .include design/integrator1.sp
-.include design/integrator2.sp
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
@@ -74,21 +73,25 @@ xclkgen clk rst y p1 p1b p1e p1eb p2 p2b p2e p2eb clk_cmp dp2 dp2b dn2 dn2b vdd 
 xint1 inp inn refp refn vcm vcm_in x1p x1n p1 p1b p1e p1eb p2 p2b p2e p2eb
 + dp2 dp2b dn2 dn2b rst cal_short vbn_tail1 vbp_casc vbp_dac vcm_out vb_cm
 + trim4 trim3 trim2 trim1 trim0 vdd 0 integrator1
-xint2 x1p x1n refp refn vcm vcm_in x2p x2n p1 p1b p1e p1eb p2 p2b p2e p2eb
-+ dp2 dp2b dn2 dn2b rst vbn_tail2 vbp_casc vbp_dac vcm_out vb_cm vdd 0 integrator2
-ccmp_p x2p 0 20f
-ccmp_n x2n 0 20f
+* Cs2a with its switches loads x1 as integrator2 does. The rest of integrator2
+* does not act on x1, and leaving it out nearly halves the run.
+xx1p x1p bap p1 p1b vdd 0 tgate fingers=3
+xx1n x1n ban p1 p1b vdd 0 tgate fingers=3
+xshort bap ban p2 p2b vdd 0 tgate fingers=2
+xcsap topp2 bap cs2a
+xcsan topn2 ban cs2a
+xtop2p topp2 vcm_in p1e p1eb vdd 0 tgate fingers=4
+xtop2n topn2 vcm_in p1e p1eb vdd 0 tgate fingers=4
 
 * The offsets are tenths of a millivolt on nodes near 1 V, so the relative
 * tolerance is tightened threefold.
 .options reltol=3e-4 klu
 
-* Start both integrators near their converting operating point. The window
+* Start the integrator near its converting operating point. The window
 * opens six cycles later, because a mismatch sample's own common-mode offset,
 * which the separate operating point cannot see, settles by a third a cycle.
 .ic v(x1p)={out1_ic} v(x1n)={out1_ic} v(xint1.sump)={summing_ic} v(xint1.sumn)={summing_ic}
-+ v(xint1.cmfb1)={cmfb1_ic} v(x2p)={out2_ic} v(x2n)={out2_ic} v(xint2.sump)={summing_ic}
-+ v(xint2.sumn)={summing_ic} v(xint2.cmfb2)={cmfb2_ic}
++ v(xint1.cmfb1)={cmfb1_ic}
 
 * window start for the measurement script
 vfirst first 0 {first}

@@ -75,11 +75,10 @@ echo "vb_cm = $&vb_cm_v" >> bias_levels.txt
 def converting_point(env):
     """Initial conditions of the offset bench at the converting operating point
 
-    While converting, the summing nodes sit near vcm_in and each cmfb node
-    where its OTA holds its outputs near vcm_out. The refresh capacitors
-    balance their charge when an output common mode stands as far from
-    vcm_out as its cmfb node stands from vb_cm, so that is where the
-    integrator outputs start. A mismatch sample's draws follow the order of
+    While converting, the summing nodes sit near vcm_in and the cmfb node
+    where ota1 holds its outputs near vcm_out. The refresh capacitors balance
+    their charge when the output common mode stands as far from vcm_out as
+    the cmfb node stands from vb_cm, so that is where the outputs start. A mismatch sample's draws follow the order of
     the devices in a deck, so the bias levels come from the offset deck itself
     and only the cmfb nodes' distance from vb_cm from the OTAs' own deck.
     """
@@ -92,12 +91,8 @@ def converting_point(env):
     folder = run_deck(env, "benches/frontend_offset.sp", "bias_levels", control=BIAS_CONTROL)
     levels = noise_fit.read_figures(os.path.join(folder, "bias_levels.txt"))
     vcm_out, vb_cm = noise_fit.figure(levels, "vcm_out"), noise_fit.figure(levels, "vb_cm")
-    conditions = {"summing_ic": noise_fit.figure(levels, "vcm_in")}
-    for stage in (1, 2):
-        shift = noise_fit.figure(figures, f"cmfb{stage}") - noise_fit.figure(figures, "vb_cm")
-        conditions[f"cmfb{stage}_ic"] = vb_cm + shift
-        conditions[f"out{stage}_ic"] = vcm_out + shift
-    return conditions
+    shift = noise_fit.figure(figures, "cmfb1") - noise_fit.figure(figures, "vb_cm")
+    return {"summing_ic": noise_fit.figure(levels, "vcm_in"), "cmfb1_ic": vb_cm + shift, "out1_ic": vcm_out + shift}
 
 
 def front_end(env):
@@ -253,7 +248,7 @@ def bench_sndr(env):
                                    f"model at {os.environ.get('SIGNOFF_CORNER', '?')}, "
                                    f"{os.environ.get('SIGNOFF_TEMP', '?')} C")
     figures.update(inband_parts(parameters))
-    figures["ota1_inband_v2"] = noise_figures["ota1_inband_v2"]
+    figures["x1_cm_error_mv"] = noise_figures["x1_cm_error_mv"]
     return figures
 
 

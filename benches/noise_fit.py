@@ -37,10 +37,10 @@ class NoiseError(SpiceDataError):
     pass
 
 
-def density(table):
-    """Frequencies and one-sided input-referred density (V^2/Hz) of a wrdata table"""
+def density(table, name="inoise_spectrum"):
+    """Frequencies and one-sided density (V^2/Hz) of a wrdata table, input-referred by default"""
     frequency = numpy.array(column(table, "frequency"), dtype=float)
-    amplitude = numpy.array(column(table, "inoise_spectrum"), dtype=float)
+    amplitude = numpy.array(column(table, name), dtype=float)
     if len(frequency) < 2:
         raise NoiseError("spectrum has fewer than two points")
     if not numpy.all(numpy.diff(frequency) > 0) or frequency[0] <= 0:
@@ -245,19 +245,6 @@ def shares(parts, extracted_trim=()):
             "bias_sources": bias_sources, "trim_sources": trim_sources}
 
 
-def output_density(table):
-    """Frequencies and one-sided output density (V^2/Hz) of a wrdata table"""
-    frequency = numpy.array(column(table, "frequency"), dtype=float)
-    amplitude = numpy.array(column(table, "onoise_spectrum"), dtype=float)
-    if len(frequency) < 2:
-        raise NoiseError("spectrum has fewer than two points")
-    if not numpy.all(numpy.diff(frequency) > 0) or frequency[0] <= 0:
-        raise NoiseError("frequencies are not positive and rising")
-    if not numpy.all(amplitude > 0):
-        raise NoiseError("spectrum has a point that is not positive")
-    return frequency, amplitude ** 2
-
-
 def sampled_variance(frequency, spectrum, parts):
     """Variance a cycle that phase 2 samples above half the clock, less the bench's switches
 
@@ -324,7 +311,8 @@ def measure(folder, ota):
         raise NoiseError("the trim DAC contributes no noise")
 
     # noise sampled through the closed loop in phase 2, referred like the rest
-    sampled_frequency, sampled_spectrum = output_density(read_table(os.path.join(folder, f"{ota}_sampled.txt")))
+    sampled_frequency, sampled_spectrum = density(read_table(os.path.join(folder, f"{ota}_sampled.txt")),
+                                                   "onoise_spectrum")
     sampled, switch_share = sampled_variance(sampled_frequency, sampled_spectrum,
                                              read_text(os.path.join(folder, f"{ota}_sampled_parts.txt")))
 

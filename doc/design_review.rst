@@ -268,3 +268,150 @@ table keeps them with their state. Rows whose fix is not built yet stand in
        bench but not held by the row. One of them (ss_cold, input common mode
        0.8 V) flipped once at the falling clock edge until the bench placed
        breakpoints there too; the six runs at ss_cold then had none.
+
+Review of the model and calibration
+-----------------------------------
+
+The signed-off model and calibration were reviewed by rerunning their decks
+with the window moved and the noise integrated further, and by reading the
+CI runs. Each finding and its fix is below, with the test as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The offset bench read cycles 2 to 7 after reset, with x1's common mode
+       0.1 to 0.45 V below its converting value. At ss, 1.62 V, 85 C it read
+       48.6 mV of offset and trim bits of 3.50 to 20.29 mV, where the same
+       deck read 60 cycles later gives 0 mV and binary bits. At ss_cold the
+       settled low bits read 0.22 and 0.91 mV, because the first slot began
+       while the summing nodes still settled from the phase change.
+     - serious
+     - The bench starts at the converting operating point with ``.ic`` and no
+       reset, reads its window six cycles later, starts the slots at 0.24 of
+       a period, and prints x1's common-mode error at the window (see the note
+       on the offset bench read before the front end settled).
+     - Rows ``frontend_common_mode`` and ``frontend_common_mode_hot``
+       (30 samples at tt, ss_cold, ff_hot and at ss, 1.62 V, 85 C),
+       ``model_sndr_common_mode`` and ``agreement_common_mode``, at most
+       10 mV. Row ``frontend_trim_reach_hot`` adds ss, 1.62 V, 85 C to the
+       trim reach. The offset rows are re-derived from the settled bench.
+   * - R2
+     - The model played ota1's white noise only up to half the clock. Sampled
+       through its closed loop in phase 2, it is about 5e-9 V^2 a cycle, of
+       the order of the switches' kT/C, where the model had a twelfth of it.
+       The switches' in-band part was printed at half its value.
+     - serious
+     - Both noise benches take the summing-node noise of their integrator in
+       the phase-2 configuration from half the clock to 1 GHz, less the
+       bench's switches, and the model adds it to the variance a cycle
+       (``sampled1``, ``sampled2``). model_sndr prints every in-band part.
+     - Row ``sndr`` at ss_cold, -40 and 85 C with the parts printed beside it,
+       and the tests of the integral on a one-pole spectrum in
+       ``tests/test_noise_fit.py``.
+   * - R3
+     - On a slow machine the CI run of the same commit took 3487 s and 407
+       CPU-minutes, with 1089 to 1439 s for each of its eight 304-cycle
+       modulator runs.
+     - serious
+     - The agreement bench's transistor run at half scale also gives the
+       bitstream, supply-current and decision rows, so the modulator bench
+       runs five times instead of eight. Its own decision rows read those
+       five runs.
+     - Rows ``bitstream_mean``, ``supply_current`` and ``decision_errors`` on
+       ``agreement``, and ``decision_errors_transfer`` and
+       ``decision_errors_input_common_mode`` on ``modulator``. The total stays
+       open as ``ci:cpu_minutes``.
+   * - R4
+     - x1's common mode ends 23.4 mV from its target at ff_hot against the
+       start-up row's 25 mV window. A fix that gives the common-mode switches
+       their own earlier phases, 2/4 um switches and 2.5 pF on vcm_out and
+       vb_cm gave 11.9 mV in probe runs, but changes the clock plan.
+     - serious
+     - Not taken. Its review found that a decoupling capacitor cannot lower
+       the DC error that the switches pump into the megaohm divider, that
+       the probe figures do not separate the fix's three parts, and that the
+       new phases' lead is not defined (the table below). The branch that
+       held it is not in this repository.
+     - Row ``startup`` at every corner, with the common-mode error of the last
+       ten cycles in its bench log.
+   * - R5
+     - On a fresh clone, ``make modulator`` stopped because the layout of ota1
+       was not drawn, and ``make test`` needed gdstk, which only CI installed.
+     - minor
+     - Both targets install the Python packages that they need when they are
+       missing, and ``make modulator`` draws the layouts first.
+     - ``.ci/run`` calls ``make test`` on a fresh clone.
+   * - R6
+     - The bias made vbn_casc, which neither OTA used, and left ota1's load
+       gate 6 to 9 mV from vb_cm.
+     - minor
+     - The vbn_casc branch and port are gone. The load gate offset is
+       explained in the sizing report's notes.
+     - ``make sizing-report``, and ``benches/converting_op.sp``, which prints
+       each cmfb node for the offset bench.
+
+Review of the common-mode feedback's own phases
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+One reviewer who saw only the specification and the proposed change worked it
+by hand arithmetic, with no circuit simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - Each phase four refresh capacitors bring charge from switch injection
+       back to vcm_out, which they sample at the end of the 488 ns phase. With
+       a 3 MOhm string, 1 fC a phase moves the sampled value by 0.75 mV with
+       20 fF and 0.5 pF of refresh capacitors, and by 1.33 mV with 2.5 pF,
+       against a ceiling of 1.52 mV. A decoupling capacitor cannot lower a DC
+       error pumped into a megaohm source.
+     - minor
+     - Drop the vcm_out capacitor or lower the string's resistance.
+     - Bench ``startup`` at ff_hot with and without it, with vcm_out's mean
+       while converting.
+   * - C2
+     - The early phases alone gave 7.4 mV and the whole fix 11.9 mV, so either
+       the other parts make ff_hot worse or they gain at most 2.7 mV.
+     - open
+     - Measure each part alone.
+     - The same bench at ff_hot and ss_cold.
+   * - C3
+     - "c1 falls ahead of p1e" names only the nfet gates. A transmission gate
+       opens at the later of c1 falling and c1b rising, and no lead or row is
+       given. The extra stage may add to the 50 ns delay at ss_cold.
+     - minor
+     - A lead row from the later of c1 and c1b to the earlier of p1e and p1eb,
+       at least 3 ns, and the delay row rerun.
+     - A clkgen row at ff_hot and ss_cold.
+   * - C4
+     - Only the last ten cycles' error is given, not the start-up time. 2.5 pF
+       on the divider gives 1.2 to 3.1 us of time constant, 4.6 to 11.4 us to
+       come within 25 mV after the ramp.
+     - open
+     - Name the capacitors' rails and report the start-up time.
+     - Row ``startup`` at every corner and at ff, 1.62 V, 85 C.
+   * - C5
+     - 0.082% at ff_hot is 7.11 time constants. The row fails at a 2.9% longer
+       time constant or a window 12.8 ns shorter.
+     - open
+     - None.
+     - Row ``integrator1_settling`` at every corner.
+   * - C6
+     - Only x1 is reported, where the start-up row covers both integrators.
+     - open
+     - None.
+     - Row ``startup``, x2's common mode, at every corner.

@@ -40,7 +40,8 @@ pair kept 27 mV of drain-source voltage at tt, which left a slow tail in its
 settling, and ota2's pair stayed in triode for 2 to 5 cycles after reset at
 1.98 V. The diode's current flows within the tail, so ota2's tail was widened
 to 5 uA to keep its pair's current, and its NMOS cascodes were widened to 4 um.
-The port vbn_casc stays on both OTAs but is not used inside either.
+The bias branch that made vbn_casc, and the port on both OTAs, were removed
+once neither OTA used them. That saves 0.5 uA of the bias block at tt.
 
 Switches
 --------
@@ -108,3 +109,33 @@ the ratios there, while a least-squares fit of the modulator's own steps gave
 a2 up to 2.4% above its ratio at ff_hot. The agreement bench matched the
 transistors' bitstream mean exactly at every corner with the settling
 bench's coefficients.
+
+The offset bench starts both integrators at their converting operating point
+with ``.ic`` and no reset, and reads its drift window six cycles later (see the
+note on the offset bench read before the front end settled). It also runs at
+ss, 1.62 V, 85 C, where the model's SNDR runs, for the trim reach and its
+common-mode row.
+
+Sampled OTA noise in the model
+------------------------------
+
+The model's noise a cycle adds, for each OTA, the part of its summing-node noise
+that phase 2 samples from above half the clock (``sampled1``, ``sampled2``),
+from a third .noise run of each noise bench with the integrator in its phase-2
+configuration. The plan named only the density with flicker.
+
+Runs of the whole modulator
+---------------------------
+
+The agreement bench's transistor run at half scale and mid-code gives the
+bitstream, supply-current and decision rows at every corner, so the modulator
+bench runs only the three other inputs at tt and the two input common modes at
+ss_cold, five runs instead of the plan's eight.
+
+Drawn second OTA and comparator
+-------------------------------
+
+ota2 with its CMFB, and the comparator, are drawn like ota1 and lose their
+estimated wire loads. ota2's tail, pair and NMOS cascodes take the two fingers
+that they are drawn with. Every bench that uses them simulates their extracted
+netlists. The integrators' capacitor arrays and switches stay schematic.

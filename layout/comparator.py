@@ -1,25 +1,12 @@
 #!/usr/bin/env python3
 """Comparator layout"""
 
-import importlib.util
-import os
-import sys
-
 import gdstk
 
-# load the drawing primitives of the first OTA's script
-_spec = importlib.util.spec_from_file_location(
-    "ota1_layout", os.path.join(os.path.dirname(os.path.abspath(__file__)), "ota1.py"))
-ota1 = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(ota1)
-Segment, cut_centres = ota1.Segment, ota1.cut_centres
-NWELL, TAP, NSDM, PSDM = ota1.NWELL, ota1.TAP, ota1.NSDM, ota1.PSDM
-LICON, LI, MCON, MET1, VIA1 = ota1.LICON, ota1.LI, ota1.MCON, ota1.MET1, ota1.VIA1
-MET2, VIA2, MET3, MET3_PIN = ota1.MET2, ota1.VIA2, ota1.MET3, ota1.MET3_PIN
-CUT, CUT_PITCH, STUB = ota1.CUT, ota1.CUT_PITCH, ota1.STUB
-RING, RING_MARGIN, SEGMENT_GAP, DUMMY_GAP, BAND_GAP = (
-    ota1.RING, ota1.RING_MARGIN, ota1.SEGMENT_GAP, ota1.DUMMY_GAP, ota1.BAND_GAP)
-TRACK, TRACK_PITCH, COLUMN, COLUMN_PITCH = ota1.TRACK, ota1.TRACK_PITCH, ota1.COLUMN, ota1.COLUMN_PITCH
+import devices
+from devices import (BAND_GAP, COLUMN, COLUMN_PITCH, CUT, CUT_PITCH, DUMMY_GAP, LI, LICON, MCON, MET1, MET2, MET3,
+                     MET3_PIN, NSDM, NWELL, PSDM, RING, RING_MARGIN, SEGMENT_GAP, STUB, TAP, TRACK, TRACK_PITCH, VIA1,
+                     VIA2, Segment, cut_centres)
 
 PORTS = "inp inn clk outp outn vdd vss".split()
 
@@ -70,7 +57,7 @@ COLUMN_END = 0.3
 FIRST_SLOT = 2
 
 
-class Drawing(ota1.Drawing):
+class Drawing(devices.Drawing):
     def __init__(self, name):
         super().__init__(name)
         self.wires = []
@@ -78,8 +65,8 @@ class Drawing(ota1.Drawing):
 
     def wire(self, net, layer, x0, y0, x1, y1):
         self.box(layer, x0, y0, x1, y1)
-        x0, x1 = sorted((ota1.snap(x0), ota1.snap(x1)))
-        y0, y1 = sorted((ota1.snap(y0), ota1.snap(y1)))
+        x0, x1 = sorted((devices.snap(x0), devices.snap(x1)))
+        y0, y1 = sorted((devices.snap(y0), devices.snap(y1)))
         self.wires.append((net, layer, x0, y0, x1, y1))
 
 
@@ -389,12 +376,7 @@ def build():
 
 
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: comparator.py OUTPUT.gds")
-    library, _ = build()
-    library.write_gds(sys.argv[1])
-    (x0, y0), (x1, y1) = library.cells[0].bounding_box()
-    print(f"comparator: {x1 - x0:.2f} x {y1 - y0:.2f} um, written to {sys.argv[1]}")
+    devices.write_cell(build, "comparator")
 
 
 if __name__ == "__main__":

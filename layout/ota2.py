@@ -1,18 +1,11 @@
 #!/usr/bin/env python3
 """Second OTA layout"""
 
-import importlib.util
-import os
-import sys
-
 import gdstk
 
-# load the drawing primitives of ota1
-HERE = os.path.dirname(os.path.abspath(__file__))
-spec = importlib.util.spec_from_file_location("ota1_layout", os.path.join(HERE, "ota1.py"))
-ota1 = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(ota1)
-Segment = ota1.Segment
+import cmfb
+import devices
+from devices import Segment
 
 # device sizes of ota2, cmfb and tgate: total width, length, fingers
 SIZES = {
@@ -45,7 +38,7 @@ LOAD_ORDER = "ABABBDABAAB"
 
 def finger_width(name):
     width, length, fingers = SIZES[name]
-    finger = ota1.snap(width / fingers)
+    finger = devices.snap(width / fingers)
     if abs(finger * fingers - width) > 0.002 * width:
         raise ValueError(f"{name}: {width} um does not split into {fingers} fingers on the grid")
     return finger, length, fingers
@@ -55,12 +48,12 @@ def split_aba(kind, name, gate, sides, supply):
     """One device of a pair in the middle and the other halved at both ends, ABA, one dummy between sections"""
     w, l, n = finger_width(name)
     (drain_a, source_a), (drain_b, source_b) = sides
-    segments = [Segment(kind, w, l, [supply], [supply, supply], gap=ota1.DUMMY_GAP)]
+    segments = [Segment(kind, w, l, [supply], [supply, supply], gap=devices.DUMMY_GAP)]
     for drain, source, count in ((drain_a, source_a, n // 2), (drain_b, source_b, n),
                                  (drain_a, source_a, n // 2)):
-        gates, strips = ota1.alternating(count, gate, source, drain)
-        segments.append(Segment(kind, w, l, gates, strips, gap=ota1.DUMMY_GAP))
-        segments.append(Segment(kind, w, l, [supply], [supply, supply], gap=ota1.DUMMY_GAP))
+        gates, strips = devices.alternating(count, gate, source, drain)
+        segments.append(Segment(kind, w, l, gates, strips, gap=devices.DUMMY_GAP))
+        segments.append(Segment(kind, w, l, [supply], [supply, supply], gap=devices.DUMMY_GAP))
     return segments
 
 
@@ -69,7 +62,7 @@ def slotted(kind, name, gate, sides, supply):
     w, l, _ = finger_width(name)
     (drain_a, source_a), (drain_b, source_b) = sides
     middle = len(LOAD_ORDER) // 2
-    segments = [Segment(kind, w, l, [supply], [supply, supply], gap=ota1.DUMMY_GAP)]
+    segments = [Segment(kind, w, l, [supply], [supply, supply], gap=devices.DUMMY_GAP)]
     for index, letter in enumerate(LOAD_ORDER):
         if letter == "D":
             gates, strips = [supply], [supply, supply]
@@ -77,8 +70,8 @@ def slotted(kind, name, gate, sides, supply):
             drain, source = (drain_a, source_a) if letter == "A" else (drain_b, source_b)
             gates = [gate]
             strips = [source, drain] if index < middle else [drain, source]
-        segments.append(Segment(kind, w, l, gates, strips, gap=ota1.DUMMY_GAP))
-    segments.append(Segment(kind, w, l, [supply], [supply, supply], gap=ota1.DUMMY_GAP))
+        segments.append(Segment(kind, w, l, gates, strips, gap=devices.DUMMY_GAP))
+    segments.append(Segment(kind, w, l, [supply], [supply, supply], gap=devices.DUMMY_GAP))
     return segments
 
 
@@ -88,15 +81,15 @@ def band_segments():
 
     # place the tail and the cascode-gate diode
     w, l, n = finger_width("tail")
-    segments = ota1.with_dummies("n", w, l, *ota1.alternating(n, "vbn_tail", "vss", "tail"), "vss")
+    segments = devices.with_dummies("n", w, l, *devices.alternating(n, "vbn_tail", "vss", "tail"), "vss")
     wd, ld, _ = finger_width("casc_diode")
     segments.append(Segment("n", wd, ld, ["casc_gate"], ["tail", "casc_gate"]))
 
     # interleave the input pair in the same row, ABBA with dummies
     w, l, n = finger_width("pair")
-    gates, strips = ota1.interleaved("ABBA" * (n // 2), {"A": "inp", "B": "inn"},
+    gates, strips = devices.interleaved("ABBA" * (n // 2), {"A": "inp", "B": "inn"},
                                      {"A": "dn", "B": "dp"}, "tail")
-    segments += ota1.with_dummies("n", w, l, gates, strips, "vss")
+    segments += devices.with_dummies("n", w, l, gates, strips, "vss")
     bands.append(("n", "vss", segments))
 
     # split the NMOS cascodes, ABA
@@ -105,7 +98,7 @@ def band_segments():
     # split the PMOS cascodes, ABA, and add the cascode-gate source beside them
     segments = split_aba("p", "pcasc", "vbp_casc", (("outp", "lp"), ("outn", "ln")), "vdd")
     w, l, n = finger_width("casc_source")
-    segments += ota1.with_dummies("p", w, l, *ota1.alternating(n, "vbp_dac", "vdd", "casc_gate"), "vdd")
+    segments += devices.with_dummies("p", w, l, *devices.alternating(n, "vbp_dac", "vdd", "casc_gate"), "vdd")
     bands.append(("p", "vdd", segments))
 
     # slot the lower and upper devices of the composite loads
@@ -116,8 +109,8 @@ def band_segments():
     for kind, supply, size, index in (("p", "vdd", "tgate_p", 3), ("n", "vss", "tgate_n", 2)):
         w, l, n = finger_width(size)
         segments = []
-        for gate in ota1.TGATES:
-            gates, strips = ota1.alternating(n, gate[index], gate[0], gate[1])
+        for gate in cmfb.TGATES:
+            gates, strips = devices.alternating(n, gate[index], gate[0], gate[1])
             segments.append(Segment(kind, w, l, gates, strips))
         bands.append((kind, supply, segments))
     return bands
@@ -131,30 +124,30 @@ def draw_columns(drawing, tracks):
     joined = {net for net, found in by_net.items() if len(found) > 1}
     column_nets = [net for net in COLUMNS if net in PORTS or net in joined]
     column_nets += sorted((joined | set(PORTS)) - set(column_nets))
-    column_x = {net: -1.0 - ota1.COLUMN_PITCH * index for index, net in enumerate(column_nets)}
+    column_x = {net: -1.0 - devices.COLUMN_PITCH * index for index, net in enumerate(column_nets)}
     for net, found in by_net.items():
         for y, x0, x1 in found:
             if net in column_x:
                 x0 = column_x[net]
-                drawing.square(ota1.VIA2, x0, y, 0.2)
-            drawing.box(ota1.MET2, x0 - 0.3, y - ota1.TRACK / 2, x1 + 0.3, y + ota1.TRACK / 2)
+                drawing.square(devices.VIA2, x0, y, 0.2)
+            drawing.box(devices.MET2, x0 - 0.3, y - devices.TRACK / 2, x1 + 0.3, y + devices.TRACK / 2)
     for net in column_nets:
         x = column_x[net]
         ys = [y for y, _, _ in by_net[net]]
-        drawing.box(ota1.MET3, x - ota1.COLUMN / 2, min(ys) - 0.3, x + ota1.COLUMN / 2, max(ys) + 0.3)
-        drawing.box(ota1.MET3_PIN, x - ota1.COLUMN / 2, min(ys) - 0.3, x + ota1.COLUMN / 2, min(ys) + 0.3)
+        drawing.box(devices.MET3, x - devices.COLUMN / 2, min(ys) - 0.3, x + devices.COLUMN / 2, max(ys) + 0.3)
+        drawing.box(devices.MET3_PIN, x - devices.COLUMN / 2, min(ys) - 0.3, x + devices.COLUMN / 2, min(ys) + 0.3)
         if net in PORTS:
             drawing.label(net, x, min(ys))
 
 
 def build():
-    drawing = ota1.Drawing("ota2")
+    drawing = devices.Drawing("ota2")
     tracks = []
     y = 0.0
     for kind, supply, segments in band_segments():
-        y, _ = ota1.draw_band(drawing, kind, supply, segments, y, tracks)
-        y += ota1.BAND_GAP
-    ota1.draw_caps(drawing, y, tracks)
+        y, _ = devices.draw_band(drawing, kind, supply, segments, y, tracks)
+        y += devices.BAND_GAP
+    cmfb.draw_caps(drawing, y, tracks)
     draw_columns(drawing, tracks)
     library = gdstk.Library("ota2", unit=1e-6, precision=1e-9)
     library.add(drawing.cell)
@@ -162,12 +155,7 @@ def build():
 
 
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: ota2.py OUTPUT.gds")
-    library, _ = build()
-    library.write_gds(sys.argv[1])
-    (x0, y0), (x1, y1) = library.cells[0].bounding_box()
-    print(f"ota2: {x1 - x0:.2f} x {y1 - y0:.2f} um, written to {sys.argv[1]}")
+    devices.write_cell(build, "ota2")
 
 
 if __name__ == "__main__":

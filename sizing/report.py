@@ -119,10 +119,12 @@ def deck(devices, library):
         lines += [f"let {name} = {probe(device)}" for name, device in zip(names, devices)]
         lines.append("let cm1 = (v(outp1) + v(outn1))/2 - v(vcm_out)")
         lines.append("let cm2 = (v(outp2) + v(outn2))/2 - v(vcm_out)")
+        lines.append("let gate1 = v(cmfb1) - v(vb_cm)")
+        lines.append("let gate2 = v(cmfb2) - v(vb_cm)")
         for start in range(0, len(names), 20):
             chunk = " ".join(names[start:start + 20])
             lines.append(f"wrdata code{code}_{start // 20}.txt {chunk}")
-        lines.append(f"wrdata code{code}_cm.txt cm1 cm2")
+        lines.append(f"wrdata code{code}_cm.txt cm1 cm2 gate1 gate2")
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -213,6 +215,31 @@ def simulate(devices):
                                       read_currents(OUTPUT, 15, len(devices)))]
 
 
+def load_gates(rows, folder=OUTPUT):
+    """Each OTA's load gate against vb_cm at code 16, with the currents a finger behind it
+
+    vb_cm comes from one finger of the self-cascode load fed from the bench
+    current, while the loads carry the tail's current, so the two agree only
+    as far as the two mirror chains do. The common-mode feedback moves each
+    cmfb node by the difference, and the output common mode sits that far
+    from vcm_out while converting.
+    """
+    table = read_table(os.path.join(folder, "code16_cm.txt"))
+    current = {(row["block"], row["name"]): row["current"] / row["nf"] for row in rows}
+    lines = []
+    for stage, ota in ((1, "ota1"), (2, "ota2")):
+        gate = column(table, f"gate{stage}")
+        if len(gate) != 1:
+            raise ReportError(f"gate{stage} has {len(gate)} values, not one")
+        finger = current.get((ota, "xlbp"))
+        replica = current.get(("bias", "xrlb"))
+        if finger is None or replica is None:
+            raise ReportError(f"no labelled load finger of {ota} or of the bias replica")
+        lines.append(f"{ota} load gate {1e3 * gate[0]:+.2f} mV from vb_cm at tt, "
+                     f"{1e6 * finger:.3f} uA a load finger against {1e6 * replica:.3f} uA in the replica")
+    return lines
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--tables", default=str(size.TABLES), help="folder of the sizing tables")
@@ -232,6 +259,12 @@ def main(arguments=None):
     print(f"worst: {largest['block']} {largest['name']} label {largest['label_ic']:g}, "
           f"table {largest['table_ic']:.3g} ({100 * largest['error']:+.1f}%)")
     print(f"{len(outside)} of {len(rows)} labels outside {100 * TOLERANCE:g}% or with the wrong L")
+    try:
+        for line in load_gates(rows):
+            print(line)
+    except (ReportError, SpiceDataError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     return 1 if outside else 0
 
 

@@ -22,7 +22,7 @@ def code_at(instant):
     return measure_script.MID_CODE
 
 
-def run(offset, ota, step, cycles=8):
+def run(offset, ota, step, cycles=13, common_mode=lambda cycle: 0.9):
     """x1 climbs by a fifth of the offset each cycle; the summing nodes show ota plus the trim's shift"""
     time, clock, x1p, x1n, sump, sumn = [], [], [], [], [], []
     for index in range(int((T0 + cycles * PERIOD) / STEP)):
@@ -33,11 +33,12 @@ def run(offset, ota, step, cycles=8):
         x1 = measure_script.CAPACITOR_RATIO * offset * int(cycle)
         summing = ota - (code_at(instant) - measure_script.MID_CODE) * step
         time.append(instant)
-        x1p.append(0.9 + x1 / 2)
-        x1n.append(0.9 - x1 / 2)
+        x1p.append(common_mode(cycle) + x1 / 2)
+        x1n.append(common_mode(cycle) - x1 / 2)
         sump.append(0.9 + summing / 2)
         sumn.append(0.9 - summing / 2)
-    return {"time": time, "v(first)": [T0 + 2 * PERIOD] * len(time), "v(clk)": clock,
+    first = T0 + measure_script.DRIFT_FROM * PERIOD
+    return {"time": time, "v(first)": [first] * len(time), "v(clk)": clock,
             "v(x1p)": x1p, "v(x1n)": x1n, "v(xint1.sump)": sump, "v(xint1.sumn)": sumn}
 
 
@@ -53,6 +54,18 @@ def test_known_offset_and_trim():
     assert figures["spare_codes"] == pytest.approx(12.0, rel=1e-3)
     for bit in range(5):
         assert figures[f"bit{bit}_mv"] == pytest.approx(float(1 << bit), rel=1e-3)
+    assert figures["x1_cm_error_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_common_mode_still_settling(sign):
+    print(f"x1's common mode settling by 0.7 a cycle from {sign * 30} mV")
+    settling = lambda cycle: 0.9 + sign * 0.03 * 0.7 ** int(cycle)
+    figures = measure_script.measure(run(offset=3e-3, ota=2e-3, step=1e-3, common_mode=settling))
+    first = measure_script.DRIFT_FROM
+    later = sum(0.7 ** cycle for cycle in measure_script.SETTLED_CYCLES) / len(measure_script.SETTLED_CYCLES)
+    assert figures["x1_cm_error_mv"] == pytest.approx(30 * (0.7 ** first - later), rel=1e-3)
+    assert figures["offset_mv"] == pytest.approx(3.0, rel=1e-3)
 
 
 def test_negative_offset_spares_the_other_end():
@@ -80,7 +93,7 @@ def test_dead_trim_fails():
 
 def test_short_record_fails():
     with pytest.raises(waveform.WaveformError):
-        measure_script.measure(run(offset=3e-3, ota=2e-3, step=1e-3, cycles=6))
+        measure_script.measure(run(offset=3e-3, ota=2e-3, step=1e-3, cycles=11))
 
 
 def test_missing_column_fails():

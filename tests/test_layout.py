@@ -1,15 +1,14 @@
 """Tests of the ota1 layout script"""
 
-import importlib.util
 import os
 
-import gdstk
 import pytest
 
+import ota1 as ota1_layout
+from layout_checks import (MATCHED, OTA_DEVICES, assert_shared_centroid,
+                           centroid, fingers_of, schematic_sizes, written_cell)
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-spec = importlib.util.spec_from_file_location("ota1_layout", os.path.join(ROOT, "layout", "ota1.py"))
-ota1_layout = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(ota1_layout)
 
 
 @pytest.fixture(scope="module")
@@ -18,33 +17,9 @@ def drawn():
     return ota1_layout.build()
 
 
-def fingers_of(fingers, gate, first, second):
-    return [(x, y, w) for net, left, right, x, y, w in fingers
-            if net == gate and {left, right} == {first, second}]
-
-
-def centroid(points):
-    assert points, "no fingers found"
-    total = sum(w for _, _, w in points)
-    return (sum(x * w for x, _, w in points) / total, sum(y * w for _, y, w in points) / total)
-
-
-MATCHED = [
-    ("input pair", ("inp", "dn", "tail"), ("inn", "dp", "tail")),
-    ("NMOS cascodes", ("casc_gate", "outp", "dp"), ("casc_gate", "outn", "dn")),
-    ("PMOS cascodes", ("vbp_casc", "outp", "lp"), ("vbp_casc", "outn", "ln")),
-    ("lower loads", ("cmfb", "lp", "map"), ("cmfb", "ln", "man")),
-    ("upper loads", ("cmfb", "map", "vdd"), ("cmfb", "man", "vdd")),
-]
-
-
 @pytest.mark.parametrize("name, positive, negative", MATCHED)
 def test_matched_devices_share_a_centroid(drawn, name, positive, negative):
-    _, fingers = drawn
-    first = centroid(fingers_of(fingers, *positive))
-    second = centroid(fingers_of(fingers, *negative))
-    print(f"{name}: {first} and {second}")
-    assert first == pytest.approx(second, abs=1e-3)
+    assert_shared_centroid(drawn[1], name, positive, negative)
 
 
 def test_trim_bits_centred_on_the_array(drawn):
@@ -87,40 +62,16 @@ def test_off_grid_split_refused(monkeypatch):
 
 def test_every_port_labelled(drawn, tmp_path):
     library, _ = drawn
-    path = tmp_path / "ota1.gds"
-    library.write_gds(str(path))
-    cell = gdstk.read_gds(str(path)).top_level()[0]
+    cell = written_cell(library, tmp_path, "ota1")
     labels = {label.text for label in cell.labels}
     assert labels == set(ota1_layout.PORTS)
 
 
-SCHEMATIC_DEVICES = {
-    "tail": ["xtail"], "pair": ["xinp", "xinn"], "ncasc": ["xcnp", "xcnn"], "pcasc": ["xcpp", "xcpn"],
-    "load_upper": ["xlap", "xlan"], "load_lower": ["xlbp", "xlbn"],
-    "casc_source": ["xcsrc"], "casc_diode": ["xcdio"],
-}
-
-
-def schematic_sizes(text):
-    """w, l and nf of every MOS line of a subcircuit, by instance name"""
-    sizes = {}
-    for line in text.splitlines():
-        fields = line.split()
-        if not fields or not fields[0].startswith("x") or "fet_01v8" not in line:
-            continue
-        values = dict(field.split("=", 1) for field in fields if "=" in field)
-        try:
-            sizes[fields[0]] = (float(values["w"]), float(values["l"]), int(values.get("nf", 1)))
-        except (KeyError, ValueError):
-            raise ValueError(f"{fields[0]}: no numeric w, l and nf") from None
-    return sizes
-
-
-@pytest.mark.parametrize("name", sorted(SCHEMATIC_DEVICES))
+@pytest.mark.parametrize("name", sorted(OTA_DEVICES))
 def test_schematic_fingers_follow_the_table(name):
     with open(os.path.join(ROOT, "design", "ota1.sp")) as schematic:
         sizes = schematic_sizes(schematic.read())
-    for instance in SCHEMATIC_DEVICES[name]:
+    for instance in OTA_DEVICES[name]:
         print(f"{name}: {instance} {sizes[instance]} against {ota1_layout.SIZES[name]}")
         assert sizes[instance] == pytest.approx(ota1_layout.SIZES[name])
 

@@ -1,16 +1,13 @@
 """Tests of the comparator layout script"""
 
-import importlib.util
 import os
 
-import gdstk
 import pytest
 
+import comparator as comparator_layout
+from layout_checks import schematic_sizes, written_cell
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-spec = importlib.util.spec_from_file_location(
-    "comparator_layout", os.path.join(ROOT, "layout", "comparator.py"))
-comparator_layout = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(comparator_layout)
 
 # drawn metal of the two nets of a pair may differ by this share
 LENGTH_TOLERANCE = 0.01
@@ -90,10 +87,7 @@ def test_wired_pairs_are_drawn(drawn):
 
 def test_every_port_labelled_in_order(drawn, tmp_path):
     library, _ = drawn
-    path = tmp_path / "comparator.gds"
-    library.write_gds(str(path))
-    cell = gdstk.read_gds(str(path)).top_level()[0]
-    assert cell.name == "comparator"
+    cell = written_cell(library, tmp_path, "comparator")
     for texttype in (5, 16):
         texts = [label.text for label in cell.labels if (label.layer, label.texttype) == (70, texttype)]
         print(f"met3 labels of purpose {texttype}: {texts}")
@@ -106,21 +100,6 @@ def test_ports_follow_the_subcircuit():
     assert line.split()[2:] == comparator_layout.PORTS
 
 
-def schematic_sizes(text):
-    """w and l of every MOS line of a subcircuit, by instance name"""
-    sizes = {}
-    for line in text.splitlines():
-        fields = line.split()
-        if not fields or not fields[0].startswith("x") or "fet_01v8" not in line:
-            continue
-        values = dict(field.split("=", 1) for field in fields if "=" in field)
-        try:
-            sizes[fields[0]] = (float(values["w"]), float(values["l"]))
-        except (KeyError, ValueError):
-            raise ValueError(f"{fields[0]}: no numeric w and l") from None
-    return sizes
-
-
 def test_drawn_sizes_follow_the_schematic(drawn):
     _, drawing = drawn
     with open(os.path.join(ROOT, "design", "comparator.sp")) as schematic:
@@ -130,7 +109,7 @@ def test_drawn_sizes_follow_the_schematic(drawn):
         assert length == pytest.approx(sizes[name][1]), name
         widths[name] = widths.get(name, 0.0) + width
     assert set(widths) == set(sizes)
-    for name, (width, _) in sorted(sizes.items()):
+    for name, (width, _, _) in sorted(sizes.items()):
         print(f"{name}: drawn {widths[name]} um against {width} um")
         assert widths[name] == pytest.approx(width)
 
