@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/girdlesigma.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-RUN := build/signoff/girdlesigma.sim.modulator/spec/modulator/$(CORNER)
+RUN := build/signoff/girdlesigma.sim.modulator/spec/modulator/$(CORNER)_vin_cm_0.9_vin_fs_0.5
 
 .PHONY: all modulator test tables sizing-report crossings design layout layout-png signoff ci clean
 
@@ -20,7 +20,7 @@ packages:
 
 # the main job: the modulator converting a DC input on transistors
 modulator: packages design layout
-	signoff sim $(CONFIG) modulator --corner $(CORNER)
+	signoff sim $(CONFIG) modulator --corner $(CORNER) --at vin_fs=0.5 --at vin_cm=0.9
 	$(PYTHON) benches/plot_modulator.py $(RUN)/modulator.txt build/modulator_$(CORNER).png
 
 test: packages design model calibrate
@@ -92,7 +92,11 @@ build/layout/comparator.gds: layout/comparator.py layout/devices.py | packages
 	$(PYTHON) layout/comparator.py $@
 
 # the committed pictures of the layouts, drawn by KLayout
-layout-png: doc/ota1_layout.png doc/ota2_layout.png doc/comparator_layout.png
+layout-png: doc/ota1_layout.png doc/ota2_layout.png doc/comparator_layout.png doc/drawn_cells_layout.png
+
+# the three drawn cells side by side, for the datasheet
+build/layout/drawn_cells.gds: layout/drawn_cells.py build/layout/ota1.gds build/layout/ota2.gds build/layout/comparator.gds
+	$(PYTHON) layout/drawn_cells.py build/layout/ota1.gds build/layout/ota2.gds build/layout/comparator.gds $@
 
 doc/%_layout.png: build/layout/%.gds layout/plot_layout.py
 	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@ \

@@ -34,8 +34,10 @@ BENCH_LEVEL_DBFS = 20 * numpy.log10(model_bench.AMPLITUDE_V / FULL_SCALE_V)
 LEVELS_DBFS = [*range(-90, -5, 5), BENCH_LEVEL_DBFS, -4, -3, -2, -1, 0]
 TEMPERATURES = (-40.0, 85.0)
 LOOP_CORNERS = ("tt", "ss_cold", "ff_hot")
-CORNER_ORDER = ("tt", "ss_cold", "ff_hot")
-CORNER_COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
+CORNER_ORDER = ("tt", "ss_cold", "ff_hot", "ss_cold_temp_85")
+CORNER_COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red", "ss_cold_temp_85": "tab:purple"}
+CORNER_LABELS = {"ss_cold_temp_85": "ss 85 C"}
+DRAWN_CELLS = ("ota1", "ota2", "comparator")
 TEMPERATURE_COLOURS = ("tab:blue", "tab:red")
 STATE_CYCLES = 100
 
@@ -89,16 +91,18 @@ def logged(figures, name, path):
     return figures[name]
 
 
-def ota1_netlist(folder):
-    """Whether a bench folder's cells carry ota1 extracted or from its schematic"""
+def drawn_netlist(folder):
+    """Which drawn cells a bench folder's cells carry extracted; ota1 must be there, extracted or not"""
     path = need_file(os.path.join(folder, "cells.spice"))
     with open(path) as handle:
         text = handle.read()
-    if re.search(r"^\* ota1, extracted", text, re.MULTILINE):
-        return "ota1 extracted"
-    if re.search(r"^\.subckt ota1 ", text, re.MULTILINE | re.IGNORECASE):
+    extracted = [cell for cell in DRAWN_CELLS if re.search(rf"^\* {cell}, extracted", text, re.MULTILINE)]
+    if "ota1" not in extracted and not re.search(r"^\.subckt ota1 ", text, re.MULTILINE | re.IGNORECASE):
+        raise PlotError(f"{path}: no ota1 subcircuit")
+    if not extracted:
         return "ota1 schematic"
-    raise PlotError(f"{path}: no ota1 subcircuit")
+    names = extracted[0] if len(extracted) == 1 else ", ".join(extracted[:-1]) + " and " + extracted[-1]
+    return f"{names} extracted"
 
 
 def corner_key(corner):
@@ -170,7 +174,7 @@ def finish(figure, path, title, caption):
 
 
 def netlists(folders):
-    return " / ".join(sorted({ota1_netlist(folder) for folder in folders}))
+    return " / ".join(sorted({drawn_netlist(folder) for folder in folders}))
 
 
 # --- Spectrum -----------------------------------------------------------------------
@@ -305,9 +309,9 @@ def plot_offset(spec, path, run):
         colour = CORNER_COLOURS.get(corner, f"C{index}")
         axes.vlines(number, before, after, color=colour, linewidth=0.5, alpha=0.6)
         axes.plot(number, before, linestyle="none", marker="o", markersize=4, markerfacecolor="none",
-                  color=colour, label=f"{corner}, before (trim 16)")
+                  color=colour, label=f"{CORNER_LABELS.get(corner, corner)}, before (trim 16)")
         axes.plot(number, after, linestyle="none", marker="o", markersize=4, color=colour,
-                  label=f"{corner}, after")
+                  label=f"{CORNER_LABELS.get(corner, corner)}, after")
 
     for sign in (1, -1):
         axes.axhline(sign * largest, color="black", linestyle="--", linewidth=0.8,
@@ -319,7 +323,8 @@ def plot_offset(spec, path, run):
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7, ncol=min(len(ordered) + 1, 4), loc="upper center",
                 bbox_to_anchor=(0.5, -0.13))
-    finish(figure, path, f"Offset before and after calibration at {', '.join(ordered)}, "
+    finish(figure, path, f"Offset before and after calibration at "
+           f"{', '.join(CORNER_LABELS.get(corner, corner) for corner in ordered)}, "
            f"{' and '.join(supplies)} V",
            f"Calibration logic on the model, seeded with each sample's front-end offset and trim steps "
            f"from the transistor benches ({netlists(folders)}). {run}.")
@@ -409,7 +414,7 @@ def plot_states(spec, path, run, model, scratch, corner=None, cycles=STATE_CYCLE
     bottom.set_xlabel(f"cycle of the counted window (cycle {modulator_measure.RESET_CYCLES + discarded} "
                       f"after the first clock edge)")
     finish(figure, path, f"Integrator outputs at {corner}, DC input {vin:g} V, trim 16",
-           f"Transistors ({ota1_netlist(folder)}, other blocks schematic) read at each rising clock edge, "
+           f"Transistors ({drawn_netlist(folder)}, other blocks schematic) read at each rising clock edge, "
            f"model with {corner} parameters and noise off, ideal loop. "
            f"{len(differing)} of {cycles} bits differ from the model. {run}.")
 

@@ -5,12 +5,16 @@ The comparator is drawn as one flat cell, ``comparator``, which holds the
 StrongARM latch with its precharge switches, the two inverter pairs that
 buffer the latch nodes and the NAND set-reset latch. ``layout/comparator.py``
 writes the cell with gdstk to ``build/layout/comparator.gds`` (``make
-layout``), with the drawing primitives of ``layout/ota1.py``.
+layout``), with the drawing primitives of ``layout/devices.py``.
 ``signoff/comparator.toml`` checks it with DRC in Magic and KLayout, netgen
 LVS against ``design/comparator.sp``, C-only extraction in Magic and the
 comparator_decisions row at the three corners on the extracted netlist. Every
 bench of ``signoff/girdlesigma.toml`` that uses the comparator simulates the
 extracted netlist.
+
+.. image:: comparator_layout.png
+
+The picture comes from ``make layout-png``.
 
 Floorplan
 ---------

@@ -301,7 +301,10 @@ CI runs. Each finding and its fix is below, with the test as built.
        (30 samples at tt, ss_cold, ff_hot and at ss, 1.62 V, 85 C),
        ``model_sndr_common_mode`` and ``agreement_common_mode``, at most
        10 mV. Row ``frontend_trim_reach_hot`` adds ss, 1.62 V, 85 C to the
-       trim reach. The offset rows are re-derived from the settled bench.
+       trim reach. The offset rows are re-derived from the settled bench. In
+       the CI run of commit 223d58f the error was 4.81 mV at worst, the trim
+       bits at ss_cold 0.57 1.18 2.77 5.38 11.05 mV (mean of 30 samples), and
+       the offset after calibration 0.77 mV at worst of 120 samples.
    * - R2
      - The model played ota1's white noise only up to half the clock. Sampled
        through its closed loop in phase 2, it is about 5e-9 V^2 a cycle, of
@@ -314,7 +317,9 @@ CI runs. Each finding and its fix is below, with the test as built.
        (``sampled1``, ``sampled2``). model_sndr prints every in-band part.
      - Row ``sndr`` at ss_cold, -40 and 85 C with the parts printed beside it,
        and the tests of the integral on a one-pole spectrum in
-       ``tests/test_noise_fit.py``.
+       ``tests/test_noise_fit.py``. In the CI run of commit 223d58f ota1's
+       sampled part was 3.15e-9 and 5.12e-9 V^2 a cycle, and the SNDR 82.99
+       and 82.68 dB.
    * - R3
      - On a slow machine the CI run of the same commit took 3487 s and 407
        CPU-minutes, with 1089 to 1439 s for each of its eight 304-cycle

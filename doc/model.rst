@@ -78,7 +78,9 @@ Noise
 
 noise1 and noise2 are drawn at every rising edge from their own generators
 in ``model/girdlesigma_noise.sv``. Each draw is a white part with variance
-white * clock / 2 + ktc, plus a flicker part. The flicker part is the sum of
+white * clock / 2 + ktc + sampled, plus a flicker part. The density plays
+the OTA's noise up to half the clock, and sampled adds what phase 2 samples
+through the closed loop from above it. The flicker part is the sum of
 one-pole low-pass sections driven by independent Gaussian draws. Their
 corners are spaced evenly in log frequency, at least four to a decade, from
 noise_floor_hz to clock/2. The section weights follow corner^(-exponent) and
@@ -128,6 +130,8 @@ noise2_white, noise2_flicker,                   the same for the second integrat
 noise2_exponent
 ktc1                                    V^2     sampling kT/C variance a cycle of the first integrator, input-referred, both phases
 ktc2                                    V^2     the same for the second integrator, referred to x1
+sampled1                                V^2     first OTA's summing-node noise that phase 2 samples from above clock/2, a cycle
+sampled2                                V^2     the same for the second OTA, referred to x1
 clock                                   Hz      1.024e6
 noise_floor_hz                          Hz      lowest corner of the 1/f generator (the record's lowest bin)
 ======================================  ======  ==================================================================
@@ -202,7 +206,7 @@ from one bench or corner to the next.
 ===============================  ======================  =================================================================================
 Parameters                       Deck                    How they are read
 ===============================  ======================  =================================================================================
-offset1, trim_bit0 to trim_bit4  frontend_offset         summing-node difference at code 16 and at the stepped codes, input-referred
+offset1, trim_bit0 to trim_bit4  frontend_offset         summing-node difference at code 16 and at the stepped codes, input-referred, from the converting operating point
 offset_cmp, hysteresis           comparator_offset       rising and falling switching points of the tracking loop's dither
 gain1, gain2                     ota1_gain, ota2_gain    least DC gain over each integrator's output swing
 slew1, tau1, slew2, tau2         settling                steepest slope toward the end value and an exponential fit, in the step's phase 2
@@ -210,6 +214,7 @@ t_integrate                      settling                length of the early pha
 b1, c2, a2                       settling                settled steps of both integrators over their ideal inputs
 noise1_*, noise2_*               ota1_noise, ota2_noise  white and 1/f fit of each OTA's input-referred .noise
 ktc1, ktc2                       ota1_noise, ota2_noise  kT/C of the sampling capacitors at the bench's temperature
+sampled1, sampled2               ota1_noise, ota2_noise  summing-node .noise in the phase-2 configuration from clock/2 to 1 GHz, less the bench's switches
 ===============================  ======================  =================================================================================
 
 The settling deck runs only its first transient here. Its step holds y at
@@ -227,10 +232,22 @@ Model benches
 
 ``model_sndr`` runs a -6 dBFS sine at bin 67 of a 65536-cycle record, after
 1024 cycles that are not recorded, once with noise (seed 1) and once
-without. It prints sndr_db and sndr_quiet_db, the in-band noise of each OTA
-and of the first sampling capacitor (ota1_inband_v2, ota2_inband_v2,
-ktc1_inband_v2, in V^2), and model_seconds, the CPU time of the run with
-noise.
+without. It prints sndr_db and sndr_quiet_db, model_seconds (the CPU time
+of the run with noise), and the in-band variance of each noise part as the
+model plays it, input-referred, in V^2:
+
+==========================  ==============================================================
+Figure                      Part
+==========================  ==============================================================
+ktc_inband_v2               the first sampling capacitor's kT/C, ktc1/OSR
+ota1_sampled_inband_v2      ota1's noise sampled from above half the clock, sampled1/OSR
+ota1_white_inband_v2        ota1's white density over the band
+ota1_flicker_inband_v2      ota1's flicker from the lowest bin to the band's edge
+ota2_inband_v2              ota2's white density, kT/C and sampled part, shaped by the
+                            first integrator, (pi^2/3)/(b1^2 OSR^3) of their variance
+==========================  ==============================================================
+
+It also prints x1_cm_error_mv from its front-end deck.
 
 ``model_offset`` runs for one mismatch sample. The front-end deck gives
 that sample's offset and trim steps. The rest of the loop is ideal and the

@@ -4,7 +4,8 @@ Layout of the first OTA
 The first OTA (ota1) is drawn as one flat cell, ``ota1``, with its
 common-mode feedback, its trim DAC and the transmission gates of the feedback
 inside it. ``layout/ota1.py`` writes the cell with gdstk
-to ``build/layout/ota1.gds`` (``make layout``), and ``signoff/ota1.toml``
+to ``build/layout/ota1.gds`` (``make layout``), with the device rows, guard
+rings and tracks of ``layout/devices.py`` and the CMFB of ``layout/cmfb.py``, and ``signoff/ota1.toml``
 checks it with DRC in Magic and KLayout, netgen LVS against
 ``design/ota1.sp`` and C-only extraction in Magic. Every bench of
 ``signoff/girdlesigma.toml`` that uses ota1 simulates the extracted netlist.

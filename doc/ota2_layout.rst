@@ -4,9 +4,10 @@ Layout of the second OTA
 The second OTA (ota2) is drawn as one flat cell, ``ota2``, with its
 common-mode feedback and the transmission gates of the feedback inside it.
 ``layout/ota2.py`` writes the cell with gdstk to ``build/layout/ota2.gds``
-(``make layout``). It loads the drawing primitives of ota1's script (the
-device rows, guard rings, tracks and MIM units) and adds its own rows, column
-order and port list. ``signoff/ota2.toml`` checks the cell with DRC in Magic
+(``make layout``). It takes the device rows, guard rings and tracks from
+``layout/devices.py`` and the CMFB's switches and MIM units from
+``layout/cmfb.py``, which ota1's script uses too, and adds its own rows,
+column order and port list. ``signoff/ota2.toml`` checks the cell with DRC in Magic
 and KLayout, netgen LVS against ``design/ota2.sp`` and C-only extraction in
 Magic, and runs ``ota2_gain`` on the extracted netlist at the three corners.
 Every bench of ``signoff/girdlesigma.toml`` that uses ota2 simulates the

@@ -273,3 +273,21 @@ def test_broken_input_fails(name, broken, tmp_path, capsys):
     assert status == 1
     assert "no plot" in error
     assert not path.exists()
+
+
+@pytest.mark.parametrize("cells, expected", [
+    (CELLS, "ota1 extracted"),
+    (CELLS + "* comparator, extracted by Magic\n.subckt comparator a b\n.ends\n"
+     "* ota2, extracted by Magic\n.subckt ota2 a b\n.ends\n", "ota1, ota2 and comparator extracted"),
+    ("* schematic\n.subckt ota1 inp inn outp outn\n.ends\n", "ota1 schematic"),
+])
+def test_drawn_cells_named_from_the_netlist(tmp_path, cells, expected):
+    print(f"cells of a bench folder read as {expected}")
+    (tmp_path / "cells.spice").write_text(cells)
+    assert datasheet_plots.drawn_netlist(str(tmp_path)) == expected
+
+
+def test_netlist_without_ota1_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text("* ota2, extracted by Magic\n.subckt ota2 a b\n.ends\n")
+    with pytest.raises(datasheet_plots.PlotError):
+        datasheet_plots.drawn_netlist(str(tmp_path))

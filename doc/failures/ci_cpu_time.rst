@@ -116,3 +116,46 @@ The settling deck's first run, as the model benches use it, at ss_cold:
 and slew2 10% lower; ``trtol=3`` took 52 s; with the KLU solver its
 operating point failed through gmin and source stepping, and the run was
 stopped.
+
+After the settled offset bench and the drawn ota2 and comparator
+----------------------------------------------------------------
+
+``.ci/run`` on a fresh clone of commit 223d58f took 1608 s of wall time on
+eight cores and used 180.1 CPU-minutes. The sign-off's benches ran for about
+169 CPU-minutes, read from the times of their run folders:
+
+======================================  ============  ==============================================
+Bench                                   CPU-minutes   Runs
+======================================  ============  ==============================================
+model_offset                            59.5          120 mismatch samples, 24 to 39 s each
+modulator                               45.6          5 runs of 304 cycles, 530 to 564 s
+agreement                               34.5          3 runs, 479 to 518 s of transistor analysis
+settling                                7.9           3
+model_sndr                              5.7           2
+startup                                 5.5           3
+logic_flow                              4.0           1
+the other benches                       6.0           27
+======================================  ============  ==============================================
+
+The machine was about as fast as the one of the run of commit 9abcf16: the
+ss_cold agreement run's transistor analysis took 478.8 s, and a modulator run
+at ss_cold took 508.8 s with the three drawn cells and 464.9 s with ota1 alone
+drawn, side by side, against 467 s alone for ota1 alone in the earlier
+session. Three changes added CPU time, and two took some back:
+
+- The offset bench runs 12 us a sample instead of 7.25 us, because it waits
+  six cycles for a sample's own common-mode offset to settle, with two short
+  decks before it for the initial conditions. It also runs 30 more samples,
+  at ss, 1.62 V, 85 C. With the whole second integrator in the deck, four
+  samples took 30 to 38 s of analysis side by side, and the 120 would have
+  taken about 75 CPU-minutes. Keeping only Cs2a's path brought a tt run from
+  42.6 to 24.0 s with the same figures within 4 uV.
+- ota2 and the comparator are simulated extracted, which added 9% to a
+  modulator run.
+- The half-scale rows read the agreement bench's transistor run, so the
+  modulator bench runs five times instead of eight, which saves about
+  27 CPU-minutes at this speed.
+
+The total stays open in ``signoff/pending``. By division, 180 CPU-minutes
+need at least 90 minutes of wall time on a machine with 2 cores, inside the
+120 at which a run does not land, and a machine a third slower would pass it.

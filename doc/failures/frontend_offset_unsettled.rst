@@ -70,3 +70,19 @@ its 80 us value in cycles 2 to 7 at ss_cold. With initial conditions taken
 from a separate operating-point deck alone, a sample's summing nodes started
 up to 30 mV off, because that deck drew other mismatch values, and the
 common-mode error at the window reached 9.4 mV in four samples at ss_cold.
+
+In the CI run of commit 223d58f the settled bench gave these means over 30
+samples at each corner:
+
+==========================  ===================================  ==========================
+Corner                      Trim bits 0 to 4 (mV)                x1's common-mode error,
+                                                                 worst (mV)
+==========================  ===================================  ==========================
+tt                          1.00 1.96 4.06 8.07 16.13            3.83
+ss_cold                     0.57 1.18 2.77 5.38 11.05            4.81
+ff_hot                      1.28 2.46 5.15 10.20 20.42           1.96
+ss, 1.62 V, 85 C            1.07 2.03 4.31 8.52 17.12            2.83
+==========================  ===================================  ==========================
+
+The offsets at code 16 had a standard deviation of 0.56 to 0.59 mV and a
+worst of 1.36 mV, against 0.91 to 1.28 mV and 2.59 mV read in the first cycles.

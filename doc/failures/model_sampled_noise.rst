@@ -35,11 +35,14 @@ to x1, and hands the results to the model as ``sampled1`` and ``sampled2``,
 which add to the variance a cycle. Below half the clock the summing nodes
 follow the OTA's input, which the fitted density already plays.
 
-At ss, 1.62 V, 85 C (``signoff sim signoff/girdlesigma.toml ota1_noise`` and
-``ota2_noise`` on a configuration with that corner) the sampled part was
-5.12e-9 V^2 a cycle for ota1, with 12.5% of the summing-node noise from the
-bench's switches, and 1.60e-8 V^2 for ota2 referred to x1. At ss_cold it was
-3.15e-9 and 1.54e-8 V^2. model_sndr prints the in-band parts as the model
+At ss, 1.62 V, 85 C (``signoff sim`` of ``ota1_noise`` and ``ota2_noise`` on a
+copy of ``signoff/girdlesigma.toml`` with that corner, ota2 still on its
+schematic) the sampled part was 5.12e-9 V^2 a cycle for ota1, with 12.5% of
+the summing-node noise from the bench's switches, and 1.60e-8 V^2 for ota2
+referred to x1. At ss_cold it was 3.15e-9 and 1.54e-8 V^2. In the CI run of
+commit 223d58f, with ota2 extracted, the model bench took 3.15e-9 and
+5.12e-9 V^2 for ota1 and 1.31e-8 and 1.38e-8 V^2 for ota2 at -40 and 85 C,
+and the SNDR was 82.99 and 82.68 dB. model_sndr prints the in-band parts as the model
 plays them: the switches' kT/C (ktc1/OSR), ota1's sampled part, ota1's white
 density over the band, its flicker from the lowest bin, and ota2's white and
 sampled parts shaped by the first integrator.

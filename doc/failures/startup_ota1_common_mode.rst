@@ -60,3 +60,17 @@ waits for a design review of that plan. In the sign-off run of the drawn ota1
 with fewer fingers (``.ci/run``), the startup row at ff_hot was met with
 5.14 us, but with 23.4 mV of common-mode error in the last ten cycles, 1.6 mV
 inside its window, so the row passes on the bit pattern of those cycles.
+
+Review of the fix
+-----------------
+The fix was given to one reviewer who saw only the specification and the
+proposed change, and who worked by hand arithmetic. The findings are in the
+design review (C1 to C6). The capacitors on vcm_out and vb_cm cannot lower
+the DC error that the switches pump into the megaohm divider and may raise
+it, the probe figures do not say what each of the fix's three parts does,
+and the new phases' lead over the early phases is not defined for the pfet
+gates. The fix was therefore not taken, and the branch that held it is not
+in this repository. The start-up row stays met on the bit pattern of its last
+cycles: in the CI run of commit 223d58f, with ota2 and the comparator
+extracted as well, it gave 6.11 us at ff_hot with 24.2 mV of common-mode
+error in the last ten cycles.

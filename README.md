@@ -71,105 +71,128 @@ plots, is `doc/datasheet.md`.
 
 ## Results
 
-The figures below are from the CI sign-off run of commit 9abcf16: `.ci/run`
-on a fresh clone, with an empty HOME, on eight cores. It took 1348 s of wall
-time and used 147.2 CPU-minutes, `make test` passed 371 tests, and the
-sign-off ended with `SIGNOFF PASS` for girdlesigma (27 of 27 rows, 3 of 3
-planted faults caught) and `SIGNOFF PASS` for ota1 (DRC, LVS, extraction, 2
-of 2 rows, 1 of 1 fault). The corners are tt (1.8 V, 27 C), ss_cold (ss,
-1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C,
-low). "Transistors" means ota1 from its extracted layout and the other blocks
-from their schematics, "model" the real-number model with its parameters
-from block benches at the same corner, ota1 extracted. The datasheet,
-`doc/datasheet.md`, gives every row at each corner.
+The figures below are from the CI sign-off run of commit 223d58f: `.ci/run`
+on a fresh clone, with an empty HOME, on eight cores. It took 1608 s of wall
+time and used 180.1 CPU-minutes, `make test` passed 425 tests, and the
+sign-off ended with `SIGNOFF PASS` for girdlesigma (34 of 34 rows, 3 of 3
+planted faults caught) and for ota1, ota2 and the comparator (DRC, LVS,
+extraction and each cell's row). The corners are tt (1.8 V, 27 C), ss_cold
+(ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V,
+85 C, low). "Transistors" means ota1, ota2 and the comparator from their
+extracted layouts and the other blocks from their schematics, "model" the
+real-number model with its parameters from block benches at the same
+corner, on the same netlists. The datasheet, `doc/datasheet.md`, gives every
+row at each corner.
 
 | Row | Limit | Worst | Corner | Source | Bench |
 |---|---|---|---|---|---|
 | First OTA DC gain over ±0.5 V | at least 60 dB (stretch 66) | 74.80 dB | ss_cold | transistors | ota1_gain |
-| First OTA phase margin, lower of both phases | at least 55 deg | 75.92 deg | ff_hot | transistors | ota1_loop |
-| Second OTA phase margin | at least 55 deg | 82.55 deg | ff_hot | schematic | ota2_loop |
-| Start-up from the supply ramp | at most 40 us | 10.02 us | ss_cold | transistors | startup |
-| Bitstream mean at half full scale, 256 cycles | within 2% FS | 0.78% | every corner | transistors | modulator |
-| Bitstream mean at -1/2, -1/4, +1/4 of full scale | within 2% FS | 0.78% | tt, -1/4 | transistors | modulator |
-| Supply current while converting | at most 50 uA | 37.65 uA | tt (36.79 at ss_cold, 42.68 at ff_hot) | transistors | modulator |
-| Model against transistors, bitstream mean | within 1% FS | 0% | every corner | model and transistors | agreement |
-| SNDR, -6 dBFS sine, 4 kHz, OSR 128 | at least 80 dB (stretch 86, missed) | 82.53 dB (83.74 at -40 C) | ss_cold, 85 C | model | model_sndr |
-| Offset after calibration, 30 samples at 1.62 V | at most 1.5 mV | 0.78 mV | tt (1.02 at ff_hot, 0.64 at ss_cold) | model | model_offset |
-| Offset at trim code 16, the same samples | no limit | 1.87 mV | tt (2.59 at ff_hot, 2.48 at ss_cold) | transistors | model_offset |
+| First OTA phase margin, lower of both phases | at least 55 deg | 75.94 deg | ff_hot | transistors | ota1_loop |
+| Second OTA phase margin | at least 55 deg | 82.86 deg | ff_hot | transistors | ota2_loop |
+| Start-up from the supply ramp | at most 40 us | 10.03 us | ss_cold | transistors | startup |
+| Bitstream mean at half full scale, 256 cycles | within 2% FS | 0.78% | ff_hot | transistors | agreement |
+| Bitstream mean at -1/2, -1/4, +1/4 of full scale | within 2% FS | 0.78% | tt, -1/2 and +1/4 | transistors | modulator |
+| Supply current while converting | at most 50 uA | 37.35 uA | tt (36.47 at ss_cold, 42.54 at ff_hot) | transistors | agreement |
+| Model against transistors, bitstream mean | within 1% FS | 0.78% | every corner | model and transistors | agreement |
+| SNDR, -6 dBFS sine, 4 kHz, OSR 128 | at least 80 dB (stretch 86, missed) | 82.68 dB (82.99 at -40 C) | ss_cold, 85 C | model | model_sndr |
+| Offset after calibration, 30 samples at 1.62 V | at most 1.5 mV | 0.59 mV | tt (0.53 at ss_cold, 0.77 at ff_hot) | model | model_offset |
+| Offset at trim code 16, the same samples | no limit | 1.21 mV | tt (1.36 at ss_cold, 1.25 at ff_hot) | transistors | model_offset |
 | Calibration logic bench, failed checks | 0 | 0 | | logic, Verilator | logic_bench |
 | Outputs unknown after reset | 0 | 0 | | logic, Icarus | logic_reset |
 | Setup slack, routed, slow and fast corners, 5% derate | at least 0 | 386.79 ns | | logic, sky130hd | logic_flow |
 | Hold slack, the same | at least 0 | 0.122 ns | | logic, sky130hd | logic_flow |
 | Routing violations | 0 | 0 | | logic, sky130hd | logic_flow |
-| Wrong decisions against x2 at the comparator's edge (project row) | 0 | 0 | every corner | transistors | modulator |
-| Second OTA DC gain (project row) | at least 50 dB | 76.31 dB | ff_hot | schematic | ota2_gain |
-| vcm_in buffer phase margin (project row) | at least 55 deg | 63.1 deg | ss_cold | schematic | vcm_buffer_loop |
-| First integrator settling at the worst step (project row) | at most 0.1% | 0.0119% | tt | transistors | settling |
-| Input common mode 0.8 and 1.0 V (project row) | within 2% FS | 0.78% | ss_cold, 0.8 V | transistors | modulator |
+| Wrong decisions against x2 at the comparator's edge, half scale (project row) | 0 | 0 | every corner | transistors | agreement |
+| The same at the transfer inputs and the input common modes (project rows) | 0 | 0 | tt, ss_cold | transistors | modulator |
+| Second OTA DC gain (project row) | at least 50 dB | 76.01 dB | ss_cold | transistors | ota2_gain |
+| vcm_in buffer phase margin (project row) | at least 55 deg | 63.06 deg | ss_cold | schematic | vcm_buffer_loop |
+| First integrator settling at the worst step (project row) | at most 0.1% | 0.0117% | tt | transistors | settling |
+| Input common mode 0.8 and 1.0 V (project row) | within 2% FS | 0.78% | ss_cold, 1.0 V | transistors | modulator |
 | Switch on-resistance times Cs1, share of a phase (project row) | at most 0.1 | 0.091 | ss_cold | schematic | tgate |
 | Clock non-overlap (project row) | at least 5 ns | 6.55 ns | ff_hot | schematic | clkgen |
 | Clock generator delay (project row) | at most 50 ns | 23.74 ns | ss_cold | schematic | clkgen |
 | Early-phase lead (project row) | at least 3 ns | 4.47 ns | ff_hot | schematic | clkgen |
-| Comparator wrong decisions (project row) | 0 | 0 | every corner | schematic | comparator |
-| Spare trim codes around each sample's offset, 30 samples at 1.62 V (project row) | at least 2 | 11.22 | ss_cold | transistors | model_offset |
-| Cycles with ota2's pair in triode after reset at 1.98 V (project row) | 0 | 0 | every corner | schematic | ota2_reset |
+| Comparator wrong decisions (project row) | 0 | 0 | every corner | extracted comparator | comparator |
+| Spare trim codes around each sample's offset, 30 samples at 1.62 V (project rows) | at least 2 | 12.79 | ss_cold (13.77 at ss, 85 C) | transistors | model_offset |
+| x1's common-mode error at the offset bench's window (project rows) | at most 10 mV | 4.81 mV | ss_cold, 30 samples | transistors | model_offset, model_sndr, agreement |
+| Cycles with ota2's pair in triode after reset at 1.98 V (project row) | 0 | 0 | every corner | transistors | ota2_reset |
 
-The offset rows are held at tt. The same bench runs the 30 samples at
-ss_cold and ff_hot for the trim-reach row, and the figures at those corners
-come from those runs:
+The offset rows are held at tt. The offset bench starts the first integrator
+at its converting operating point and reads its window six cycles later (see
+the note on the offset bench read before the front end settled). It runs the
+same 30 samples at ss_cold and ff_hot for the trim-reach row, and at ss,
+1.62 V, 85 C, where the model's SNDR runs, and the figures there come from
+those runs:
 
-| Corner | Offset at code 16, mean / sigma / worst (mV) | After calibration, mean / sigma / worst (mV) | Trim step, mean and span (mV) | Codes chosen | Least spare codes |
-|---|---|---|---|---|---|
-| tt | -0.08 / 0.91 / 1.87 | 0.13 / 0.32 / 0.78 | 1.00 (0.87 to 1.22) | 14 to 18 | 12.96 |
-| ss_cold | -0.11 / 1.18 / 2.48 | 0.09 / 0.29 / 0.64 | 0.72 (0.61 to 0.90) | 13 to 19 | 11.22 |
-| ff_hot | -0.29 / 1.28 / 2.59 | -0.04 / 0.44 / 1.02 | 1.27 (1.13 to 1.51) | 14 to 18 | 12.85 |
+| Corner | Offset at code 16, mean / sigma / worst (mV) | After calibration, mean / sigma / worst (mV) | Trim step, mean and span (mV) | Trim bits 0 to 4, mean (mV) | Codes chosen | Least spare codes |
+|---|---|---|---|---|---|---|
+| tt | 0.30 / 0.56 / 1.21 | 0.02 / 0.31 / 0.59 | 1.00 (0.87 to 1.25) | 1.00 1.96 4.06 8.07 16.13 | 15 to 17 | 13.70 |
+| ss_cold | 0.31 / 0.56 / 1.36 | 0.06 / 0.27 / 0.53 | 0.68 (0.58 to 0.87) | 0.57 1.18 2.77 5.38 11.05 | 15 to 18 | 12.79 |
+| ff_hot | 0.31 / 0.59 / 1.25 | 0.08 / 0.40 / 0.77 | 1.27 (1.13 to 1.53) | 1.28 2.46 5.15 10.20 20.42 | 15 to 17 | 14.07 |
+| ss, 1.62 V, 85 C | 0.30 / 0.57 / 1.22 | 0.05 / 0.35 / 0.65 | 1.07 (0.94 to 1.28) | 1.07 2.03 4.31 8.52 17.12 | 15 to 17 | 13.77 |
 
-No sample saturated the trim range. At ss_cold the step is 0.61 to 0.90 mV a
+No sample saturated the trim range. At ss_cold the step is 0.58 to 0.87 mV a
 code, so the 15 codes on either side of code 16 reach less than the
-specification's "about ±16 mV", but every sample's offset lies at least 11
-codes inside the range. The comparator's own offset, which the integrators
-ahead of it divide away, is -9.66 to +6.36 mV over its 30 samples at tt, with
-a standard deviation of 3.88 mV (`make comparator-offset`, run outside CI on
-a clone of commit 9abcf16).
+specification's "about ±16 mV", but every sample's offset lies at least 12
+codes inside the range. x1's common mode at the window and the trim slots lay
+within 4.81 mV of its mean in the two cycles after them in every sample. The comparator's own offset,
+which the integrators ahead of it divide away, was -9.66 to +6.36 mV over its
+30 samples at tt on its schematic (`make comparator-offset` on a clone of
+commit 9abcf16). It was not rerun on the extracted comparator.
 
-The model's SNDR with its noise turned off is 84.94 dB at -40 C and 83.96 dB
-at 85 C in the same records, so even without noise the model stays below
-the stretch of 86 dB. One model record of 65,536 cycles took 0.20 and 0.22 s
+The model's in-band noise at ss, 1.62 V, as each part is played, input-referred:
+
+| Part | -40 C (V^2) | 85 C (V^2) |
+|---|---|---|
+| First sampling capacitor's kT/C | 4.44e-11 | 6.81e-11 |
+| ota1 sampled in phase 2 from above half the clock | 2.46e-11 | 4.00e-11 |
+| ota1 white density over the band | 9.6e-13 | 2.1e-12 |
+| ota1 flicker from the lowest bin | 4.42e-11 | 5.81e-11 |
+| ota2, shaped by the first integrator | 1.5e-12 | 2.1e-12 |
+| SNDR with noise / without | 82.99 / 84.57 dB | 82.68 / 84.86 dB |
+
+ota1's sampled part is 3.15e-9 and 5.12e-9 V^2 a cycle, 55 and 59% of the
+switches' 4kT/Cs1. One model record of 65,536 cycles took 0.18 and 0.19 s
 (`model_seconds`).
 
-The start-up row at ff_hot is met with 5.14 us, but x1's common mode ends
-23.4 mV from its target against the 25 mV window, and at the four crossings
-of the ranges it ends 17.9 to 22.1 mV off (`doc/crossings.rst`). The cause is known and its fix
-changes the clock plan (see the note on the first OTA's common mode at the
-edge of the start-up window).
+The start-up row at ff_hot is met with 6.11 us, but x1's common mode ends
+24.2 mV from its target against the 25 mV window. The cause is known, and the
+fix that was tried changes the clock plan and was not taken after its review
+(see the note on the first OTA's common mode at the edge of the start-up
+window and the design review).
 
-ota1 covers 95.6 by 203.6 um (19,460 um^2), has 207 extracted MOS devices
-and carries 1490 fF of extracted wiring capacitance, 575 fF of it on vdd and
-584 fF on vss (`signoff run signoff/ota1.toml`). Every row is also met at the
-four crossings of the specification's ranges (`make crossings`,
-`doc/crossings.rst`).
+| Cell | Size | Area | Extracted MOS devices | Extracted wiring capacitance |
+|---|---|---|---|---|
+| ota1 | 94.8 x 203.6 um | 19,299 um^2 | 207 | 1482 fF |
+| ota2 | 82.8 x 137.4 um | 11,372 um^2 | 91 | 848 fF |
+| comparator | 30.9 x 29.2 um | 903 um^2 | 32 | 118 fF |
+
+The figures come from `signoff run` on `signoff/ota1.toml`, `ota2.toml` and
+`comparator.toml` in the same CI run. Side by side at ss_cold on this
+session's machine, one 304-cycle modulator run took 508.8 s of ngspice
+analysis with the three drawn cells extracted and 464.9 s with ota1 alone
+extracted (`signoff sim` of the modulator bench at an input common mode of
+0.8 V). The crossings of the ranges (`make crossings`, `doc/crossings.rst`)
+were last run before ota2 and the comparator were drawn.
 
 Time of each bench in that CI run, read from the first and last file times
 of its run folders (each run holds one core):
 
 | Bench | Runs | Minutes in all | Each run |
 |---|---|---|---|
-| modulator | 8 | 59.5 | 417 to 479 s (405 to 463 s of ngspice analysis) |
-| agreement | 3 | 28.4 | 547 to 585 s |
-| model_offset | 90 | 25.9 | 14 to 25 s |
-| settling | 3 | 6.7 | 129 to 140 s |
-| startup | 3 | 4.2 | 81 to 86 s |
-| model_sndr | 2 | 4.2 | 119 to 130 s |
-| logic_flow | 1 | 3.9 | 233 s |
-| clkgen, ota1_gain, comparator, ota2_reset and the other seven | 27 | 5.1 | under 33 s |
+| model_offset | 120 | 59.5 | 24 to 39 s |
+| modulator | 5 | 45.6 | 530 to 564 s (513 to 549 s of ngspice analysis) |
+| agreement | 3 | 34.5 | 679 to 696 s (479 to 518 s of it the transistor run) |
+| settling | 3 | 7.9 | 155 to 164 s |
+| model_sndr | 2 | 5.7 | 167 to 176 s |
+| startup | 3 | 5.5 | 92 to 128 s |
+| logic_flow | 1 | 4.0 | 238 s |
+| clkgen, ota1_gain, comparator, ota2_reset and the other seven | 27 | 6.0 | under 33 s |
 
-The faults, the tests, the builds and ota1's own sign-off took the rest of
-the 147.2 CPU-minutes. The CI run of commit 78bee53, with the comparator's 30
-samples still in the sign-off (3.5 CPU-minutes), had used 168.2, so the
-margin under 150 is smaller than the machine's speed varies between sessions
-(see the note on the CPU time of the whole CI run). The CI runs of commits
-d8ca13e, 44e51b7 and 448741f gave the same sign-off figures and used 147.8,
-151.9 and 146.2 CPU-minutes, so the total stays open in `signoff/pending`.
+The faults, the tests, the builds and the three cells' own sign-offs took the
+rest of the 180.1 CPU-minutes. The total is over the 150 that CI may use, and
+it stays open in `signoff/pending` with its attempts in the note on the CPU
+time of the whole CI run.
 
 Rows still open are listed, with their reasons and best figures, in
 `signoff/pending`, which CI prints. The notes on design failures are in
@@ -216,14 +239,14 @@ except bs_sampled, which takes bs on the falling edge.
 bs changes just after the rising edge of clk, when the comparator decides,
 and the controller samples it on the falling edge, 488 ns after the rising
 one. The longest delay of bs after the rising edge, over the 256 counted
-cycles of the agreement bench's transistor run (schematic, ota1 extracted) in
-the CI sign-off run of commit 9abcf16:
+cycles of the agreement bench's transistor run (ota1, ota2 and the
+comparator extracted) in the CI sign-off run of commit 223d58f:
 
 | Corner | Delay of bs after the rising edge of clk |
 |---|---|
-| tt | 16.9 ns |
-| ss_cold | 23.9 ns |
-| ff_hot | 12.4 ns |
+| tt | 17.9 ns |
+| ss_cold | 27.1 ns |
+| ff_hot | 13.2 ns |
 
 | Target | Bench | What it runs |
 |---|---|---|
@@ -254,7 +277,9 @@ The project needs these tools on the machine:
 
 Run the modulator converting a DC input of half full scale on transistors at
 typical, with the bitstream mean printed and a plot of the integrator outputs
-written to `build/modulator_tt.png` (about 10 minutes of CPU):
+written to `build/modulator_tt.png` (about 10 minutes of CPU). It installs the
+Python packages that it needs if they are missing and draws the three cells
+first:
 
     make modulator
 
@@ -262,7 +287,8 @@ Run the tests:
 
     make test
 
-`make test` runs the tests of the project's own measurements. CI (`.ci/run`)
+`make test` installs the same packages if they are missing, builds the model
+and runs the tests of the project's own measurements. CI (`.ci/run`)
 installs what the project uses, runs `make test`, and then runs every
 configuration in `signoff/` whole with `make signoff`, which first draws the
 three cells (`make layout` writes `build/layout/ota1.gds`, `ota2.gds` and
@@ -271,7 +297,7 @@ its end.
 
 | Target | What it does |
 |---|---|
-| `make layout-png` | redraws `doc/ota1_layout.png` and `doc/ota2_layout.png` from the layouts |
+| `make layout-png` | redraws `doc/ota1_layout.png`, `doc/ota2_layout.png` and `doc/comparator_layout.png` from the layouts |
 | `make tables` | reruns the sizing sweeps and rewrites `sizing/tables/` |
 | `make sizing-report` | prints every IC label beside the IC that the tables give at the tt operating point, and fails on a label more than 10% off |
 | `make crossings` | runs each block's shortest bench at the four crossings of the ranges and writes `doc/crossings.rst` (`CORES=N` sets the cores) |
@@ -279,14 +305,14 @@ its end.
 | `make datasheet-plots` | draws the datasheet's plots into `doc/` from a sign-off run's bench folders (`SPEC=` names the run's `spec` folder, `RUN_LABEL=` the run as the plots cite it) |
 
 `signoff sim signoff/girdlesigma.toml BENCH --corner CORNER` runs one bench
-while you work, and `--schematic` runs it on the OTAs' schematics.
+while you work, and `--schematic` runs it on the drawn cells' schematics.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | design/ | one subcircuit a file |
-| layout/ | the gdstk scripts of ota1 and ota2 and the script of their pictures |
+| layout/ | the gdstk scripts of ota1, ota2 and the comparator, their shared devices and CMFB, and the script of their pictures |
 | benches/ | ngspice decks and the measurement scripts that read their output |
 | sizing/ | inversion-coefficient sweeps, tables and width calculation |
 | signoff/ | the copy of the locked limits, the configuration and the pending list |

@@ -12,7 +12,8 @@ supply the reference, a bias current, the clock and a decimation filter.
 The IP has two parts:
 
 - the analog modulator (`design/girdlesigma.sp`), a hand-written ngspice
-  netlist. Its first OTA with CMFB and trim DAC is drawn (`layout/ota1.py`),
+  netlist. Its first OTA with CMFB and trim DAC, its second OTA with CMFB and
+  its comparator are drawn (`layout/ota1.py`, `ota2.py`, `comparator.py`),
   and the other blocks exist as schematics only.
 - the calibration controller (`rtl/cal_ctrl.sv`), synthesisable
   SystemVerilog that has been taken through the OpenROAD flow on sky130hd.
@@ -21,14 +22,14 @@ The IP has two parts:
 
 | Figure | Value | Conditions |
 |---|---|---|
-| SNDR, -6 dBFS sine, 4 kHz band | 82.53 dB worst (model) | ss, 1.62 V, -40 and 85 C, noise from .noise |
-| Offset after calibration | 0.78 mV worst of 30 samples at tt, 1.02 mV worst of 90 at all three corners (model with transistor offsets) | 1.62 V |
-| Supply current while converting | 37.65 uA (transistors) | tt, 1.8 V, 27 C, bias included |
+| SNDR, -6 dBFS sine, 4 kHz band | 82.68 dB worst (model) | ss, 1.62 V, -40 and 85 C, noise from .noise |
+| Offset after calibration | 0.59 mV worst of 30 samples at tt, 0.77 mV worst of 120 at the three corners and at ss, 85 C (model with transistor offsets) | 1.62 V |
+| Supply current while converting | 37.35 uA (transistors) | tt, 1.8 V, 27 C, bias included |
 | Calibration time | 20,896 cycles (20.4 ms) | from the release of reset |
 | Clock | 1.024 MHz | 50% duty |
-| First OTA area | 95.6 x 203.6 um | drawn |
+| Drawn cells | ota1 94.8 x 203.6 um, ota2 82.8 x 137.4 um, comparator 30.9 x 29.2 um | |
 
-The figures are from the CI sign-off run of commit 9abcf16; the
+The figures are from the CI sign-off run of commit 223d58f; the
 characteristics below give every row at each corner.
 
 ## Pins
@@ -82,83 +83,94 @@ thermocouple biased from vcm both lie inside it.
 
 ## Characteristics
 
-Every figure below is from the CI sign-off run of commit 9abcf16 (`.ci/run`
+Every figure below is from the CI sign-off run of commit 223d58f (`.ci/run`
 on a fresh clone, `signoff run signoff/girdlesigma.toml`), which ended with
-`SIGNOFF PASS` for girdlesigma and for ota1. tt is the typical corner
-at 1.8 V and 27 C; ss_cold is slow, 1.62 V and -40 C with resistors
-and capacitors high; ff_hot is fast, 1.98 V and 85 C with them low. The
-source says what was simulated: "transistors, ota1 extracted" is the
-transistor netlist with ota1 from its extracted layout and the other blocks
-from their schematics; "schematic" is a block bench on schematics only;
-"model" is the real-number model with its parameters from block benches at
-the same corner, ota1 extracted; "logic" is the calibration controller's RTL
-or its routed layout. A dash marks a corner at which the row is not held and
+`SIGNOFF PASS` for girdlesigma, ota1, ota2 and the comparator. tt is the
+typical corner at 1.8 V and 27 C. ss_cold is slow, 1.62 V and -40 C with
+resistors and capacitors high, and ff_hot is fast, 1.98 V and 85 C with them
+low. The source says what was simulated: "transistors" is the transistor
+netlist with ota1, ota2 and the comparator from their extracted layouts and
+the other blocks from their schematics; "schematic" is a block bench with
+no drawn cell in it; "model" is the real-number model with its parameters
+from block benches at the same corner on those netlists; "logic" is the
+calibration controller's RTL or its routed layout. A dash marks a corner at which the row is not held and
 no figure was made; a figure in brackets was printed at that corner by the
 same bench but is not the row's judged figure.
 
 | Row | Limit | tt | ss_cold | ff_hot | Unit | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| First OTA DC gain, least over ±0.5 V output | at least 60 (stretch 66) | 76.23 | 74.80 | 75.62 | dB | transistors, ota1 extracted | ota1_gain |
-| First OTA phase margin, lower of both phases | at least 55 | 76.25 | 77.15 | 75.92 | deg | transistors, ota1 extracted | ota1_loop |
-| Second OTA phase margin, lower of both phases | at least 55 | 82.70 | 88.85 | 82.55 | deg | schematic | ota2_loop |
-| Start-up, both integrators' common modes within 25 mV | at most 40 | 1.23 | 10.02 | 5.14 | us | transistors, ota1 extracted | startup |
-| Bitstream mean at half full scale, 256 cycles, error | at most 2 | 0.78 | 0.78 | 0.78 | %FS | transistors, ota1 extracted | modulator |
-| Bitstream mean at -1/2, -1/4, +1/4 of full scale, error | at most 2 | 0, 0.78, 0 | - | - | %FS | transistors, ota1 extracted | modulator |
-| Supply current while converting, bias included | at most 50 | 37.65 | (36.79) | (42.68) | uA | transistors, ota1 extracted | modulator |
-| Model against transistors, bitstream mean | at most 1 | 0 | 0 | 0 | %FS | model and transistors | agreement |
-| SNDR, -6 dBFS sine, 4 kHz, OSR 128, with noise | at least 80 (stretch 86) | - | 83.74 at -40 C, 82.53 at 85 C | - | dB | model | model_sndr |
-| The same record with the noise turned off | | - | (84.94 at -40 C, 83.96 at 85 C) | - | dB | model | model_sndr |
-| Offset after calibration, worst of 30 samples at 1.62 V | at most 1.5 | 0.78 | (0.64) | (1.02) | mV | model and transistor offsets | model_offset |
-| Offset at trim code 16, worst of the same samples | no limit | 1.87 | (2.48) | (2.59) | mV | transistors, ota1 extracted | model_offset |
+| First OTA DC gain, least over ±0.5 V output | at least 60 (stretch 66) | 76.23 | 74.80 | 75.61 | dB | transistors | ota1_gain |
+| First OTA phase margin, lower of both phases | at least 55 | 76.26 | 77.17 | 75.94 | deg | transistors | ota1_loop |
+| Second OTA phase margin, lower of both phases | at least 55 | 82.91 | 89.98 | 82.86 | deg | transistors | ota2_loop |
+| Start-up, both integrators' common modes within 25 mV | at most 40 | 1.24 | 10.03 | 6.11 | us | transistors | startup |
+| Bitstream mean at half full scale, 256 cycles, error | at most 2 | 0 | 0 | 0.78 | %FS | transistors | agreement |
+| Bitstream mean at -1/2, -1/4, +1/4 of full scale, error | at most 2 | 0.78, 0, 0.78 | - | - | %FS | transistors | modulator |
+| Supply current while converting, bias included | at most 50 | 37.35 | (36.47) | (42.54) | uA | transistors | agreement |
+| Model against transistors, bitstream mean | at most 1 | 0.78 | 0.78 | 0.78 | %FS | model and transistors | agreement |
+| SNDR, -6 dBFS sine, 4 kHz, OSR 128, with noise | at least 80 (stretch 86) | - | 82.99 at -40 C, 82.68 at 85 C | - | dB | model | model_sndr |
+| The same record with the noise turned off | | - | (84.57 at -40 C, 84.86 at 85 C) | - | dB | model | model_sndr |
+| Offset after calibration, worst of 30 samples at 1.62 V | at most 1.5 | 0.59 | (0.53) | (0.77) | mV | model and transistor offsets | model_offset |
+| Offset at trim code 16, worst of the same samples | no limit | 1.21 | (1.36) | (1.25) | mV | transistors | model_offset |
 | Calibration logic bench, failed checks | 0 | 0 | - | - | | logic, Verilator | logic_bench |
 | Outputs unknown after reset | 0 | 0 | - | - | | logic, Icarus | logic_reset |
 | Setup slack after routing, slow and fast corners, 5% derate | at least 0 | 386.79 | - | - | ns | logic, routed on sky130hd | logic_flow |
 | Hold slack after routing, slow and fast corners, 5% derate | at least 0 | 0.122 | - | - | ns | logic, routed on sky130hd | logic_flow |
 | Routing violations | 0 | 0 | - | - | | logic, routed on sky130hd | logic_flow |
-| Wrong decisions against x2 at the comparator's edge (project row) | 0 | 0 | 0 | 0 | | transistors, ota1 extracted | modulator |
-| Second OTA DC gain, least over ±0.5 V output (project row) | at least 50 | 77.48 | 76.81 | 76.31 | dB | schematic | ota2_gain |
-| vcm_in buffer phase margin (project row) | at least 55 | 70.4 | 63.1 | 75.4 | deg | schematic | vcm_buffer_loop |
-| First integrator settling at the worst step (project row) | at most 0.1 | 0.0119 | 0.0098 | 0.0003 | % | transistors, ota1 extracted | settling |
-| Bitstream mean at input common modes 0.8 and 1.0 V, error (project row) | at most 2 | - | 0.78, 0 | - | %FS | transistors, ota1 extracted | modulator |
+| Wrong decisions against x2 at the comparator's edge, half scale (project row) | 0 | 0 | 0 | 0 | | transistors | agreement |
+| The same at -1/2, -1/4, +1/4 and at input common modes 0.8 and 1.0 V (project rows) | 0 | 0 | 0 | - | | transistors | modulator |
+| Second OTA DC gain, least over ±0.5 V output (project row) | at least 50 | 77.38 | 76.01 | 77.06 | dB | transistors | ota2_gain |
+| vcm_in buffer phase margin (project row) | at least 55 | 70.37 | 63.06 | 75.38 | deg | schematic | vcm_buffer_loop |
+| First integrator settling at the worst step (project row) | at most 0.1 | 0.0117 | 0.0116 | 0.0040 | % | transistors | settling |
+| Bitstream mean at input common modes 0.8 and 1.0 V, error (project row) | at most 2 | - | 0, 0.78 | - | %FS | transistors | modulator |
 | First sampling switch on-resistance times Cs1, share of a phase (project row) | at most 0.1 | - | 0.091 | - | | schematic | tgate |
 | Clock non-overlap (project row) | at least 5 | 8.57 | 12.32 | 6.55 | ns | schematic | clkgen |
-| Clock generator delay (project row) | at most 50 | 16.38 | 23.74 | 12.71 | ns | schematic | clkgen |
+| Clock generator delay (project row) | at most 50 | 16.42 | 23.74 | 12.73 | ns | schematic | clkgen |
 | Early-phase lead (project row) | at least 3 | 5.92 | 8.63 | 4.47 | ns | schematic | clkgen |
-| Comparator wrong decisions at ±1 mV and full swing (project row) | 0 | 0 | 0 | 0 | | schematic | comparator |
-| Spare trim codes around each sample's offset, least of 30 at 1.62 V (project row) | at least 2 | 12.96 | 11.22 | 12.85 | codes | transistors, ota1 extracted | model_offset |
-| Cycles with ota2's pair in triode after reset at 1.98 V (project row) | 0 | 0 | 0 | 0 | cycles | schematic | ota2_reset |
+| Comparator wrong decisions at ±1 mV and full swing (project row) | 0 | 0 | 0 | 0 | | extracted comparator | comparator |
+| Spare trim codes around each sample's offset, least of 30 at 1.62 V (project rows) | at least 2 | 13.70 | 12.79, 13.77 at 85 C | 14.07 | codes | transistors | model_offset |
+| x1's common-mode error at the offset bench's window, worst of 30 at 1.62 V (project rows) | at most 10 | 3.83 | 4.81, 2.83 at 85 C | 1.96 | mV | transistors | model_offset |
+| The same in the SNDR and agreement benches' front-end decks (project rows) | at most 10 | 0.97 | 2.91 (0.75 at 85 C) | 0.75 | mV | transistors | model_sndr, agreement |
+| Cycles with ota2's pair in triode after reset at 1.98 V (project row) | 0 | 0 | 0 | 0 | cycles | transistors | ota2_reset |
 
 Every row is met except the SNDR's stretch of 86 dB, which the model misses
-by 2.3 to 3.5 dB. Without noise the same records reach 84.9 and 84.0 dB, so
+by 3.0 to 3.3 dB. Without noise the same records reach 84.6 and 84.9 dB, so
 the model's loop with its quantization, finite gain and settling alone
-already stays below 86 dB. The noise generators' in-band powers, each at the
-point where the model adds it, are 4.5e-11 V^2 at -40 C and 6.0e-11 at 85 C
-for ota1, 4.1e-10 and 5.5e-10 for ota2 at its own input, and 2.2e-11 and
-3.4e-11 for the kT/C of the first sampling capacitor (`model_sndr`, same
-run).
+already stays below 86 dB. The in-band noise of each part, as the model
+plays it and referred to the input (`model_sndr`, same run):
+
+| Part | -40 C (V^2) | 85 C (V^2) |
+|---|---|---|
+| First sampling capacitor's kT/C, both phases | 4.44e-11 | 6.81e-11 |
+| ota1's noise sampled in phase 2 from above half the clock | 2.46e-11 | 4.00e-11 |
+| ota1's white density over the band | 9.6e-13 | 2.1e-12 |
+| ota1's flicker from the record's lowest bin | 4.42e-11 | 5.81e-11 |
+| ota2's white, kT/C and sampled parts, shaped by the first integrator | 1.5e-12 | 2.1e-12 |
 
 The offset rows are held at tt, and the bench runs the same 30 samples at
-ss_cold and ff_hot for the trim-reach row; the bracketed figures come from
-those runs. Over all 90 the calibration chose codes 13 to 19, none saturated.
-The offset after calibration is the model's, seeded with each sample's
-transistor offset and trim steps; its mean and standard deviation over the
-30 samples are 0.13 and 0.32 mV at tt, 0.09 and 0.29 mV at ss_cold and
--0.04 and 0.44 mV at ff_hot, against -0.08 and 0.91, -0.11 and 1.18, and
--0.29 and 1.28 mV before it.
+ss_cold and ff_hot for the trim-reach row, and at ss, 1.62 V, 85 C, where the
+model's SNDR runs. The bracketed figures come from those runs. Over all 120
+the calibration chose codes 15 to 18, none saturated, and the worst offset
+after calibration at ss, 85 C was 0.65 mV. The offset after calibration is
+the model's, seeded with each sample's transistor offset and trim steps,
+read with the first integrator at its converting operating point. Its mean
+and standard deviation over the 30 samples are 0.02 and 0.31 mV at tt, 0.06
+and 0.27 mV at ss_cold and 0.08 and 0.40 mV at ff_hot, against 0.30 and 0.56,
+0.31 and 0.56, and 0.31 and 0.59 mV before it.
 
 The comparator's own offset is no row: the two integrators ahead of it
 divide it away, so it bears on no input-referred figure. `make
-comparator-offset` (its 30 mismatch samples at tt and 1.62 V, schematic, run
-outside CI on a clone of commit 9abcf16) gave -9.66 to +6.36 mV with a
-standard deviation of 3.88 mV.
+comparator-offset` (its 30 mismatch samples at tt and 1.62 V, on its
+schematic before it was drawn, run outside CI on a clone of commit 9abcf16)
+gave -9.66 to +6.36 mV with a standard deviation of 3.88 mV. It was not
+rerun on the extracted comparator.
 
-The supply current at ss_cold and ff_hot is printed by the modulator bench
-at those corners; the specification holds it at tt only.
+The supply current at ss_cold and ff_hot is printed by the agreement bench
+at those corners. The specification holds it at tt only.
 
 ## Plots
 
 `make datasheet-plots` drew these from the bench folders of the CI sign-off
-run of commit 9abcf16, and each plot names that run in its footnote. The
+run of commit 223d58f, and each plot names that run in its footnote. The
 layout's picture comes from `make layout-png`.
 
 ![Output spectrum at ss_cold](spectrum_ss_cold.png)
@@ -176,22 +188,24 @@ noise. The SNDR falls above -4 dBFS, and the loop overloads near full scale.
 
 The input-referred offset of each of the 30 mismatch samples at 1.62 V, at
 code 16 and at the code that the controller chose on the model, at each
-corner.
+corner and at ss, 85 C.
 
 ![Integrator states against an ideal loop](integrator_states.png)
 
-The sampled outputs of both integrators on transistors (ota1 extracted) at a
-DC input of half full scale at ss_cold, beside the model with that corner's
-parameters and the ideal loop, over the first 100 counted cycles.
+The sampled outputs of both integrators on transistors at a DC input of half
+full scale at ss_cold, beside the model with that corner's parameters and
+the ideal loop, over the first 100 counted cycles.
 
 ![Loop gain of the first OTA](ota1_loop_gain.png)
 
 The loop gain of the first OTA with its integrator load in both phases, from
 its extracted layout, at the three corners.
 
-![Layout of the first OTA](ota1_layout.png)
+![Layout of the drawn cells](drawn_cells_layout.png)
 
-The drawn first OTA with its CMFB, trim DAC and feedback switches.
+The drawn cells on one scale, left to right: the first OTA with its CMFB,
+trim DAC and feedback switches, the second OTA with its CMFB, and the
+comparator.
 
 ## Calibration
 
@@ -220,19 +234,20 @@ the falling edge at every corner:
 
 | Corner | Longest delay of bs after the rising edge of clk |
 |---|---|
-| tt | 16.9 ns |
-| ss_cold | 23.9 ns |
-| ff_hot | 12.4 ns |
+| tt | 17.9 ns |
+| ss_cold | 27.1 ns |
+| ff_hot | 13.2 ns |
 
-These delays are read from the transistor runs of the agreement bench (ota1
-extracted) over 256 counted cycles, in the CI sign-off run of commit 9abcf16.
+These delays are read from the transistor runs of the agreement bench over
+256 counted cycles, in the CI sign-off run of commit 223d58f.
 
 The trim step follows the first OTA's transconductance. Over the 30 samples
-of that run it is 0.87 to 1.22 mV a code at tt (mean 1.00), 0.61 to 0.90 at
-ss_cold (0.72) and 1.13 to 1.51 at ff_hot (1.27) (`model_offset`). A code
-chosen at one of the two outer corners and kept at the other would be off by
-up to (code - 16) times the difference of 0.55 mV, 1.6 mV for the codes 13 to
-19 chosen there. How much of that is temperature alone was not simulated.
+of that run it is 0.87 to 1.25 mV a code at tt (mean 1.00), 0.58 to 0.87 at
+ss_cold (0.68), 1.13 to 1.53 at ff_hot (1.27) and 0.94 to 1.28 at ss, 1.62 V,
+85 C (1.07) (`model_offset`). At ss and 1.62 V the step grows from 0.68 to
+1.07 mV a code between -40 and 85 C, so a code chosen at one end of the
+temperature range and kept at the other is off by (code - 16) times 0.39 mV,
+0.8 mV for the codes 15 to 18 chosen there.
 Raise recal after a large change of temperature. The sequence then restarts
 with cal_short high, and the modulator's output is not valid until cal_done
 rises again.
@@ -259,26 +274,30 @@ refp and refn through 100 ohm, the input through 1 kohm per side, and ibias
 from a current source on its own supply. The vcm pin comes from a divider and
 must not be loaded with current.
 
-Only the first OTA is drawn. Before tape-out the other blocks must be drawn,
-the whole modulator extracted and its benches run again. The controller's
+ota1, ota2 and the comparator are drawn. Before tape-out the integrators'
+capacitor arrays and switches, the clock generator, the bias and the vcm_in
+buffer must be drawn, the whole modulator extracted and its benches run
+again. The controller's
 routed layout on sky130hd has 587 cells.
 
 ## How the figures were made
 
-Every row is judged by `signoff run signoff/girdlesigma.toml`. ota1 is
-simulated from its extracted layout (Magic, capacitance only) in every bench
-that uses it, and the other blocks from their schematics with estimated wire
-loads, so a figure from such a bench is marked "extracted ota1". The rows on
-the model come from the real-number model in `model/`, whose parameters the
-bench takes from block decks at the same corner (see `doc/model.rst`). Its
-noise is an estimate from ngspice's .noise analysis, because ngspice's
-devices are silent in transient and it has no periodic noise analysis. The
-mismatch rows use 30 samples with signoff's fixed seeds.
+Every row is judged by `signoff run signoff/girdlesigma.toml`. ota1, ota2
+and the comparator are simulated from their extracted layouts (Magic,
+capacitance only) in every bench that uses them, and the other blocks from
+their schematics with estimated wire loads. The rows on the model come from
+the real-number model in `model/`, whose parameters the bench takes from
+block decks at the same corner (see `doc/model.rst`). Its noise is an
+estimate from ngspice's .noise analysis, because ngspice's devices are
+silent in transient and it has no periodic noise analysis. The part that
+phase 2 samples through the OTAs' closed loops comes from a .noise run of
+each integrator in its phase-2 configuration, integrated from half the clock
+to 1 GHz. The mismatch rows use 30 samples with signoff's fixed seeds.
 
 ## Not characterised
 
-- The layout of every block but the first OTA, and the parasitics of the
-  wiring between blocks.
+- The layout of every block but ota1, ota2 and the comparator, and the
+  parasitics of the wiring between blocks.
 - Noise on transistors. Every noise figure is the model's, from .noise.
 - Power-supply rejection, input impedance, crosstalk from the digital supply,
   and linearity other than the SNDR sweep at ss_cold.
