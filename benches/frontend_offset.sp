@@ -26,9 +26,9 @@ rinn inn_source inn 1k
 vclk clk_source 0 pulse(0 {vdd} {t0} 2n 2n {period/2-2n} {period})
 xclkbuf clk_source 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 
-* Reset stays low. It would leave the summing nodes at vcm_out, and their
-* common mode then creeps to vcm_in by a sixth a cycle (Ci1 against Cs1), which
-* holds x1's common mode 10 to 20 mV off for tens of cycles.
+* Reset stays low. It would leave the summing nodes at vcm_out, 0.1 to 0.3 V
+* above vcm_in, and x1's common mode then stays 10 to 25 mV off for tens of
+* cycles while they creep back.
 vrst rst_source 0 0
 rrst rst_source rst 1k
 vcal cal_source 0 {vdd}
@@ -89,7 +89,7 @@ xtop2n topn2 vcm_in p1e p1eb vdd 0 tgate fingers=4
 
 * Start the integrator near its converting operating point. The window
 * opens six cycles later, because a mismatch sample's own common-mode offset,
-* which the separate operating point cannot see, settles by a third a cycle.
+* which the initial conditions do not hold, settles by about a third a cycle.
 .ic v(x1p)={out1_ic} v(x1n)={out1_ic} v(xint1.sump)={summing_ic} v(xint1.sumn)={summing_ic}
 + v(xint1.cmfb1)={cmfb1_ic}
 

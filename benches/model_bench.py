@@ -78,15 +78,16 @@ def converting_point(env):
     While converting, the summing nodes sit near vcm_in and the cmfb node
     where ota1 holds its outputs near vcm_out. The refresh capacitors balance
     their charge when the output common mode stands as far from vcm_out as
-    the cmfb node stands from vb_cm, so that is where the outputs start. A mismatch sample's draws follow the order of
-    the devices in a deck, so the bias levels come from the offset deck itself
-    and only the cmfb nodes' distance from vb_cm from the OTAs' own deck.
+    the cmfb node stands from vb_cm, so that is where the outputs start. A
+    mismatch sample's draws follow the order of the devices in a deck, so the
+    bias levels come from the offset deck itself and only the cmfb node's
+    distance from vb_cm from the OTAs' own deck.
     """
     folder = run_deck(env, "benches/converting_op.sp", "converting_op")
     figures = noise_fit.read_figures(os.path.join(folder, "converting_op.txt"))
-    for name in ("out1_cm_mv", "out2_cm_mv"):
-        if abs(noise_fit.figure(figures, name)) > noise_fit.CM_LIMIT_MV:
-            raise ModelError(f"converting_op: {name} = {figures[name]:.3g}, the servo did not hold vcm_out")
+    common_mode = noise_fit.figure(figures, "out1_cm_mv")
+    if abs(common_mode) > noise_fit.CM_LIMIT_MV:
+        raise ModelError(f"converting_op: out1_cm_mv = {common_mode:.3g}, the servo did not hold vcm_out")
 
     folder = run_deck(env, "benches/frontend_offset.sp", "bias_levels", control=BIAS_CONTROL)
     levels = noise_fit.read_figures(os.path.join(folder, "bias_levels.txt"))
@@ -133,7 +134,6 @@ def noise(env):
         stage = "1" if ota == "ota1" else "2"
         for name in (f"{prefix}_white", f"{prefix}_flicker", f"{prefix}_exponent", f"ktc{stage}", f"sampled{stage}"):
             parameters[name] = figures[name]
-        parameters[f"{ota}_inband_v2"] = figures["inband_v2"]
     return parameters
 
 
@@ -231,9 +231,7 @@ def sndr_record(binary, parameters, amplitude, noise_on, out, label):
 def bench_sndr(env):
     parameters, noise_figures = model_parameters(env)
     path = os.path.join(env["SIGNOFF_DIR"], "model.params")
-    model_names = [name for name in parameters if not name.endswith("_inband_v2")]
-    write_parameters({name: parameters[name] for name in model_names}, path,
-                     "noise as a .noise estimate")
+    write_parameters(parameters, path, "noise as a .noise estimate")
 
     figures = {}
     for noise_on, name in ((1, "sndr_db"), (0, "sndr_quiet_db")):

@@ -357,8 +357,9 @@ CI runs. Each finding and its fix is below, with the test as built.
      - The bias made vbn_casc, which neither OTA used, and left ota1's load
        gate 6 to 9 mV from vb_cm.
      - minor
-     - The vbn_casc branch and port are gone. The load gate offset is
-       explained in the sizing report's notes.
+     - The vbn_casc branch and port are gone. The sizing report prints each
+       load gate's distance from vb_cm at tt with the current a finger in the
+       load and in the replica, and says why the two part at the corners.
      - ``make sizing-report``, and ``benches/converting_op.sp``, which prints
        each cmfb node for the offset bench.
 
