@@ -272,9 +272,9 @@ table keeps them with their state. Rows whose fix is not built yet stand in
 Review of the model and calibration
 -----------------------------------
 
-The signed-off model and calibration were reviewed by rerunning their decks
-with the window moved and the noise integrated further, and by reading the
-CI runs. Each finding and its fix is below, with the test as built.
+The findings below came from reruns of the model's and the calibration's
+decks with the window moved and the noise integrated further, and from the
+CI runs' figures. Each is listed with its fix and the test as built.
 
 .. list-table::
    :header-rows: 1
