@@ -156,6 +156,11 @@ session. Three changes added CPU time, and two took some back:
   modulator bench runs five times instead of eight, which saves about
   27 CPU-minutes at this speed.
 
+A second run, on a fresh clone of commit 353ae80, which changed the model
+bench's code but none of its figures, gave the same sign-off figures and used
+193.8 CPU-minutes in 1718 s, with 573.5 s of analysis in the ss_cold agreement
+run, so the machine ran about a fifth slower than in the first.
+
 The total stays open in ``signoff/pending``. By division, 180 CPU-minutes
 need at least 90 minutes of wall time on a machine with 2 cores, inside the
 120 at which a run does not land, and a machine a third slower would pass it.

@@ -190,7 +190,10 @@ of its run folders (each run holds one core):
 | clkgen, ota1_gain, comparator, ota2_reset and the other seven | 27 | 6.0 | under 33 s |
 
 The faults, the tests, the builds and the three cells' own sign-offs took the
-rest of the 180.1 CPU-minutes. The total is over the 150 that CI may use, and
+rest of the 180.1 CPU-minutes. The CI run of commit 353ae80, which changed the
+model bench's code but none of its figures, gave the same sign-off figures and
+used 193.8 CPU-minutes in 1718 s, with 573.5 s of analysis in the ss_cold
+agreement run against 478.8 s. The total is over the 150 that CI may use, and
 it stays open in `signoff/pending` with its attempts in the note on the CPU
 time of the whole CI run.
 
