@@ -256,7 +256,8 @@ def sampled_variance(frequency, spectrum, parts):
         raise NoiseError(f"sampled spectrum ends at {frequency[-1]:g} Hz, below {SAMPLED_HIGH_HZ:g} Hz")
     integral = power_law_integral(frequency, spectrum, SAMPLED_LOW_HZ, SAMPLED_HIGH_HZ)
     total, leaves = summary_sources(parts, "onoise_total")
-    switches = sum(variance for name, variance in leaves.items() if name.split(".")[1].startswith("xswitch"))
+    switches = sum(variance for name, variance in leaves.items()
+                   if any(part.startswith("xswitch") for part in name.split(".")[1:2]))
     if not switches > 0:
         raise NoiseError("the bench's phase-2 switches contribute no noise")
     return integral * (1 - switches / total), switches / total
