@@ -96,7 +96,7 @@ layout-png: doc/ota1_layout.png doc/ota2_layout.png doc/comparator_layout.png do
 
 # the three drawn cells side by side, for the datasheet
 build/layout/drawn_cells.gds: layout/drawn_cells.py build/layout/ota1.gds build/layout/ota2.gds build/layout/comparator.gds
-	$(PYTHON) layout/drawn_cells.py build/layout/ota1.gds build/layout/ota2.gds build/layout/comparator.gds $@
+	$(PYTHON) layout/drawn_cells.py $(filter %.gds,$^) $@
 
 doc/%_layout.png: build/layout/%.gds layout/plot_layout.py
 	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@ \

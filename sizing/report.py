@@ -248,6 +248,7 @@ def main(arguments=None):
         devices = labelled_devices()
         currents = simulate(devices)
         rows = compare(devices, currents, args.tables)
+        gates = load_gates(rows)
     except (ReportError, SpiceDataError, ValueError, FileNotFoundError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -259,12 +260,8 @@ def main(arguments=None):
     print(f"worst: {largest['block']} {largest['name']} label {largest['label_ic']:g}, "
           f"table {largest['table_ic']:.3g} ({100 * largest['error']:+.1f}%)")
     print(f"{len(outside)} of {len(rows)} labels outside {100 * TOLERANCE:g}% or with the wrong L")
-    try:
-        for line in load_gates(rows):
-            print(line)
-    except (ReportError, SpiceDataError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+    for line in gates:
+        print(line)
     return 1 if outside else 0
 
 
