@@ -114,7 +114,7 @@ clean:
 	rm -rf build
 
 # the calibration logic: one calibration on the model, its bench, its reset test and its flow
-CALIBRATE_SOURCES := rtl/cal_ctrl.sv model/girdlesigma_noise.sv model/girdlesigma_model.sv model/calibrate.sv
+CALIBRATE_SOURCES := rtl/clock_gate.sv rtl/cal_ctrl.sv model/girdlesigma_noise.sv model/girdlesigma_model.sv model/calibrate.sv
 
 .PHONY: calibrate logic-bench logic-reset flow
 calibrate: build/model/calibrate

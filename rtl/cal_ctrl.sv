@@ -33,10 +33,18 @@ module cal_ctrl (
     logic        bs_sampled;
     logic [2:0]  recal_sync;
 
+    // Stop the sequence's clock once calibrated
+    // recal's synchroniser stays on the free clock, and its edge opens the
+    // gate for the cycle that restarts the sequence.
+    logic sequence_clk;
+    logic restart;
+
+    clock_gate sequence_gate (.clk(clk), .enable(!cal_done || restart), .gated(sequence_clk));
+
     // Sample the bitstream mid-cycle
     // bs changes just after the rising edge and has settled by the falling one
     // at every corner, so it is taken there.
-    always_ff @(negedge clk or negedge rst_n) begin
+    always_ff @(negedge sequence_clk or negedge rst_n) begin
         if (!rst_n) bs_sampled <= 1'b0;
         else        bs_sampled <= bs;
     end
@@ -49,7 +57,6 @@ module cal_ctrl (
         else        recal_sync <= {recal_sync[1:0], recal};
     end
 
-    logic restart;
     assign restart = recal_sync[1] & ~recal_sync[2];
 
     // Count of the step, including the bit sampled in its last cycle
@@ -99,7 +106,7 @@ module cal_ctrl (
     end
 
     // Sequence
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge sequence_clk or negedge rst_n) begin
         if (!rst_n) begin
             state          <= SETTLE;
             cycle          <= 13'd0;
