@@ -49,12 +49,20 @@ VERILATOR ?= verilator
 MODEL_SOURCES := model/girdlesigma_noise.sv model/girdlesigma_model.sv model/model_run.sv
 
 .PHONY: model
-model: build/model/model_run
+model: build/model/model_run build/model/decimate
 
 build/model/model_run: $(MODEL_SOURCES)
 	@mkdir -p build/model
 	$(VERILATOR) --binary --timing --no-sched-zero-delay -CFLAGS -O2 --build-jobs 2 \
 		--top-module model_run -Mdir build/model/obj -o ../model_run $(MODEL_SOURCES)
+
+# the RTL decimator on a stimulus file, for the model's words
+DECIMATE_SOURCES := rtl/clock_gate.sv rtl/sinc3.sv benches/decimate.sv
+
+build/model/decimate: $(DECIMATE_SOURCES)
+	@mkdir -p build/model
+	$(VERILATOR) --binary --timing --no-sched-zero-delay --timescale 1ns/1ps -CFLAGS -O2 --build-jobs 2 \
+		--top-module decimate -Mdir build/model/decimate_obj -o ../decimate $(DECIMATE_SOURCES)
 
 # the datasheet's plots from a sign-off run's bench folders
 SPEC ?= build/signoff/girdlesigma/spec
@@ -71,6 +79,7 @@ datasheet-plots: model
 	$(DATASHEET_PLOTS) offset $(PLOTS)/offset_calibration.png
 	$(DATASHEET_PLOTS) states $(PLOTS)/integrator_states.png
 	$(DATASHEET_PLOTS) loop $(PLOTS)/ota1_loop_gain.png
+	$(DATASHEET_PLOTS) decimator $(PLOTS)/decimator.png
 
 design: design/capacitor_arrays.sp
 

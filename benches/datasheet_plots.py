@@ -18,6 +18,7 @@ from matplotlib.ticker import MaxNLocator  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import decimation  # noqa: E402
 import model_bench  # noqa: E402
 import modulator_measure  # noqa: E402
 import ota_measure  # noqa: E402
@@ -213,6 +214,70 @@ def plot_spectrum(spec, path, run, corner="ss_cold", temperatures=TEMPERATURES):
            f"Model with {corner} parameters from the transistor benches ({netlists(f for _, f in folders)}), "
            f"noise on (.noise estimate), seed {model_bench.SNDR_SEED}, {model_bench.RECORD} cycles, "
            f"Blackman-Harris window. {run}.")
+
+
+# --- Decimator -----------------------------------------------------------------------
+
+def folder_words(folder, name):
+    """The words that the SNDR bench saved in a folder, the last RECORD cycles' worth"""
+    path = need_file(os.path.join(folder, f"{name}_outputs.txt"))
+    with open(path) as handle:
+        cycles = sum(1 for _ in handle)
+    outputs = decimation.read_outputs(path, cycles)
+    return decimation.settled_words(outputs, model_bench.RECORD // decimation.RATIO[model_bench.DECIMATION_OSR])
+
+
+def plot_decimator(spec, path, run, corner="ss_cold", temperatures=TEMPERATURES):
+    folders = sndr_folders(spec, corner, temperatures)
+    ratio = decimation.RATIO[model_bench.DECIMATION_OSR]
+    word_rate = spectrum.CLOCK_HZ / ratio
+    figure, (response_axes, spectrum_axes) = pyplot.subplots(2, 1, figsize=FIGURE_SIZE)
+
+    # response from its equation, with the gains that the bench measured
+    frequency = numpy.linspace(10.0, 3 * word_rate, 3000)
+    level = [20 * math.log10(max(decimation.response(value, ratio), 1e-8)) for value in frequency]
+    response_axes.plot(frequency / 1e3, level, linewidth=1, color="black", label=f"sinc3, R = {ratio}")
+    log = os.path.join(folders[0][1], "command.log")
+    figures = logged_figures(log)
+    for label, signal_bin in model_bench.GAIN_BINS.items():
+        hertz = signal_bin * spectrum.CLOCK_HZ / model_bench.RECORD
+        response_axes.plot([hertz / 1e3], [logged(figures, f"decimator_gain_{label}_db", log)], marker="o",
+                           color="tab:red", linestyle="none")
+    response_axes.plot([], [], marker="o", color="tab:red", linestyle="none",
+                       label=f"measured on the model's words, {corner} {folders[0][0]:g} C")
+    response_axes.axvspan(0, word_rate / 2e3, color="gold", alpha=0.15, label="band of the words")
+    response_axes.set_xlim(0, 3 * word_rate / 1e3)
+    response_axes.set_ylim(-120, 5)
+    response_axes.set_xlabel("frequency (kHz)")
+    response_axes.set_ylabel("gain (dB)")
+    response_axes.grid(True, linewidth=0.3)
+    response_axes.legend(loc="upper right", fontsize=7)
+
+    # spectrum of the words at each temperature
+    for index, (temperature, folder) in enumerate(folders):
+        colour = TEMPERATURE_COLOURS[index] if index < len(TEMPERATURE_COLOURS) else f"C{index}"
+        words = folder_words(folder, "decimate_noise1")
+        figures = decimation.measure(words, model_bench.SIGNAL_BIN, ratio)
+        log = os.path.join(folder, "command.log")
+        signed_off = logged(logged_figures(log), "decimated_sndr_db", log)
+        if abs(figures["sndr_db"] - signed_off) > LOGGED_SNDR_TOLERANCE_DB:
+            raise PlotError(f"{folder}: its words give {figures['sndr_db']:.3f} dB, its log {signed_off:.3f} dB")
+        samples = numpy.asarray(words) / ratio ** 3
+        full_scale = (spectrum.window(len(samples)).sum() / 2) ** 2
+        power = 10 * numpy.log10(numpy.maximum(spectrum.power_spectrum(samples) / full_scale, 1e-30))
+        bins = numpy.arange(len(power)) * word_rate / len(samples)
+        spectrum_axes.plot(bins[1:] / 1e3, power[1:], linewidth=0.6, color=colour,
+                           label=f"{temperature:g} C, SNDR {figures['sndr_db']:.1f} dB")
+    spectrum_axes.set_xlim(0, word_rate / 2e3)
+    spectrum_axes.set_ylim(-170, 5)
+    spectrum_axes.set_xlabel("frequency (kHz)")
+    spectrum_axes.set_ylabel("power (dBFS a bin)")
+    spectrum_axes.grid(True, linewidth=0.3)
+    spectrum_axes.legend(loc="lower left", fontsize=7)
+    finish(figure, path, f"Decimator response, and the words of the model at {corner}",
+           f"Words of the RTL decimator at R = {ratio} ({word_rate / 1e3:g} kHz) on the SNDR bench's record "
+           f"({model_bench.RECORD} cycles, noise on, seed {model_bench.SNDR_SEED}, model parameters from "
+           f"{netlists(f for _, f in folders)}), Blackman-Harris window. {run}.")
 
 
 # --- SNDR against level -------------------------------------------------------------
@@ -459,7 +524,7 @@ def plot_loop(spec, path, run, corners=LOOP_CORNERS):
 
 # --- Command line -------------------------------------------------------------------
 
-PLOTS = ("spectrum", "sndr-level", "offset", "states", "loop")
+PLOTS = ("spectrum", "sndr-level", "offset", "states", "loop", "decimator")
 
 
 def main(argv=None):
@@ -486,10 +551,12 @@ def main(argv=None):
         elif options.plot == "states":
             plot_states(options.spec, options.png, options.run, options.model, options.scratch,
                         corner=options.corner)
+        elif options.plot == "decimator":
+            plot_decimator(options.spec, options.png, options.run)
         else:
             plot_loop(options.spec, options.png, options.run)
     except (PlotError, spicedata.SpiceDataError, spectrum.SpectrumError, model_bench.ModelError,
-            OSError, ValueError) as error:
+            decimation.DecimationError, OSError, ValueError) as error:
         print(f"datasheet_plots {options.plot}: no plot: {error}", file=sys.stderr)
         return 1
     return 0

@@ -9,7 +9,8 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SOURCES = ["rtl/clock_gate.sv", "rtl/cal_ctrl.sv", "model/girdlesigma_noise.sv", "model/girdlesigma_model.sv", "benches/logic_bench.sv"]
+SOURCES = ["rtl/clock_gate.sv", "rtl/cal_ctrl.sv", "rtl/sinc3.sv", "rtl/girdlesigma_digital.sv",
+           "model/girdlesigma_noise.sv", "model/girdlesigma_model.sv", "benches/logic_bench.sv"]
 PARAMS = "tests/cases/model_typical.txt"
 
 # Cases that miss the one-count aim on the typical parameters, kept in the run

@@ -1,4 +1,4 @@
-// Calibration controller around the model
+// Digital top around the model
 `timescale 1ns / 1ps
 
 module logic_bench;
@@ -33,9 +33,13 @@ module logic_bench;
     assign bs = from_pattern ? pattern_bs : model_bs;
     assign model_trim = sweeping ? sweep_code : trim;
 
-    cal_ctrl controller (
-        .clk(clk), .rst_n(rst_n), .bs(bs), .recal(recal),
-        .trim(trim), .cal_short(cal_short), .cal_done(cal_done), .cal_sat(cal_sat)
+    logic signed [25:0] data;
+    logic               valid, settled, modulator_lp;
+
+    girdlesigma_digital digital (
+        .clk(clk), .rst_n(rst_n), .bs(bs), .recal(recal), .osr(2'b01), .lp(1'b0),
+        .trim(trim), .cal_short(cal_short), .cal_done(cal_done), .cal_sat(cal_sat),
+        .modulator_lp(modulator_lp), .data(data), .valid(valid), .settled(settled)
     );
 
     girdlesigma_model model (
@@ -47,6 +51,8 @@ module logic_bench;
     int    failures = 0;
     int    misses = 0;
     int    edge_count = 0;
+    int    gated_edges = 0;
+    bit    gate_watch = 1'b0;
     int    counts [5];
     bit    place_last = 1'b0;
     bit    discard_bs = 1'b0;
@@ -103,6 +109,30 @@ module logic_bench;
             #(100.0);
             pattern_bs = !value;
         end
+    end
+
+    // Watch the calibration sequence's clock after cal_done
+    // The clock pulse that sets cal_done ends at the next falling edge, so the
+    // watch opens just after it and closes in the cycle in which recal restarts
+    // the sequence.
+    always @(negedge clk) begin
+        #1;
+        if (!rst_n || digital.controller.restart) gate_watch = 1'b0;
+        else if (cal_done === 1'b1)               gate_watch = 1'b1;
+    end
+
+    always @(digital.controller.sequence_clk) begin
+        if (gate_watch) begin
+            gated_edges++;
+            if (gated_edges == 1)
+                fail($sformatf("the calibration sequence's clock moved at edge %0d, after cal_done", edge_count));
+        end
+    end
+
+    // Check that no word is flagged settled while the input is shorted
+    always @(negedge clk) begin
+        if (cal_short === 1'b1 && settled !== 1'b0)
+            fail($sformatf("settled is %b with cal_short high at edge %0d", settled, edge_count));
     end
 
     // Whole-number and real plusargs
@@ -208,6 +238,8 @@ module logic_bench;
     endtask
 
     // Hold after cal_done
+    // By the end of the hold the decimator has run 64 words on converted
+    // input, so its words must be flagged settled.
     task automatic check_hold(logic [4:0] code, logic saturated);
         repeat (HOLD_CYCLES) begin
             next_edge();
@@ -217,6 +249,8 @@ module logic_bench;
                 return;
             end
         end
+        if (settled !== 1'b1)
+            fail($sformatf("settled is %b %0d cycles after cal_done", settled, HOLD_CYCLES));
     endtask
 
     // Trial codes of a search on the pattern's counts
@@ -359,6 +393,7 @@ module logic_bench;
             end
         end
 
+        $display("%s: %0d edges of the sequence clock after cal_done", case_name, gated_edges);
         $display("%s: %0d failures, %0d misses", case_name, failures, misses);
         $display("case_misses = %0d", misses);
         $display("case_failures = %0d", failures);

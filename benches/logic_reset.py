@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Icarus reset test of the calibration controller"""
+"""Icarus reset test of the digital top"""
 
 import argparse
 import os
@@ -10,7 +10,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "benches", "logic_reset.sv")
-RTL = os.path.join(ROOT, "rtl", "cal_ctrl.sv")
+RTL = os.path.join(ROOT, "rtl")
 
 
 class ResetError(Exception):
@@ -27,7 +27,8 @@ def unknown_outputs(output):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--rtl", default=RTL, help="controller source")
+    parser.add_argument("--rtl", default=os.path.join(RTL, "cal_ctrl.sv"), help="controller source")
+    parser.add_argument("--decimator", default=os.path.join(RTL, "sinc3.sv"), help="decimator source")
     parser.add_argument("--work", help="folder for the build (default: $SIGNOFF_DIR or build/logic_reset)")
     args = parser.parse_args()
     work = os.path.abspath(args.work or os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic_reset"))
@@ -35,13 +36,15 @@ def main():
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
             raise ResetError(f"missing tool: {tool}")
-    if not os.path.isfile(args.rtl):
-        raise ResetError(f"missing source {args.rtl}")
+    sources = [os.path.join(RTL, "clock_gate.sv"), args.rtl, args.decimator, os.path.join(RTL, "girdlesigma_digital.sv")]
+    for source in sources:
+        if not os.path.isfile(source):
+            raise ResetError(f"missing source {source}")
 
     # Compile with Icarus
     compiled = os.path.join(work, "logic_reset.vvp")
-    print(f"compiling {os.path.relpath(args.rtl, ROOT)} with Icarus", flush=True)
-    result = subprocess.run(["iverilog", "-g2012", "-o", compiled, BENCH, args.rtl], capture_output=True, text=True)
+    print(f"compiling {', '.join(os.path.relpath(source, ROOT) for source in sources)} with Icarus", flush=True)
+    result = subprocess.run(["iverilog", "-g2012", "-o", compiled, BENCH] + sources, capture_output=True, text=True)
     if result.returncode != 0:
         print(result.stdout + result.stderr)
         raise ResetError("Icarus could not compile the reset test")

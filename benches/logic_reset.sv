@@ -1,32 +1,39 @@
-// Reset test of the calibration controller
+// Reset test of the digital top
 `timescale 1ns / 1ps
 
 module logic_reset;
 
     localparam real HALF_NS = 488.28125;
+    localparam int  WIDTH = 38;
 
-    logic       clk = 1'b0;
-    logic       rst_n = 1'bx;
-    logic       bs = 1'bx;
-    logic       recal = 1'bx;
-    logic [4:0] trim;
-    logic       cal_short, cal_done, cal_sat;
-    logic [7:0] outputs;
-    logic [7:0] unknown = 8'd0;
+    logic               clk = 1'b0;
+    logic               rst_n = 1'bx;
+    logic               bs = 1'bx;
+    logic               recal = 1'bx;
+    logic [1:0]         osr = 2'bxx;
+    logic               lp = 1'bx;
+    logic [4:0]         trim;
+    logic               cal_short, cal_done, cal_sat, modulator_lp;
+    logic signed [25:0] data;
+    logic               valid, settled;
+    logic [WIDTH-1:0]   outputs;
+    logic [WIDTH-1:0]   unknown = '0;
 
-    cal_ctrl controller (
-        .clk(clk), .rst_n(rst_n), .bs(bs), .recal(recal),
-        .trim(trim), .cal_short(cal_short), .cal_done(cal_done), .cal_sat(cal_sat)
+    girdlesigma_digital digital (
+        .clk(clk), .rst_n(rst_n), .bs(bs), .recal(recal), .osr(osr), .lp(lp),
+        .trim(trim), .cal_short(cal_short), .cal_done(cal_done), .cal_sat(cal_sat),
+        .modulator_lp(modulator_lp), .data(data), .valid(valid), .settled(settled)
     );
 
-    assign outputs = {trim, cal_short, cal_done, cal_sat};
+    assign outputs = {trim, cal_short, cal_done, cal_sat, modulator_lp, data, valid, settled};
 
     // Note every output bit that is X or Z
     task automatic check(string moment);
-        for (int index = 0; index < 8; index++)
+        for (int index = 0; index < WIDTH; index++)
             if ($isunknown(outputs[index]))
                 unknown[index] = 1'b1;
-        $display("logic_reset: %s: trim %b cal_short %b cal_done %b cal_sat %b", moment, trim, cal_short, cal_done, cal_sat);
+        $display("logic_reset: %s: trim %b cal_short %b cal_done %b cal_sat %b lp %b data %h valid %b settled %b",
+                 moment, trim, cal_short, cal_done, cal_sat, modulator_lp, data, valid, settled);
     endtask
 
     // Toggle the clock a number of cycles
@@ -42,11 +49,13 @@ module logic_reset;
         rst_n = 1'b0;
         #1 check("reset asserted, no clock edge yet");
         cycles(4);
-        check("four cycles in reset, bs and recal unknown");
+        check("four cycles in reset, the inputs unknown");
 
         // Release reset with the inputs defined
         bs = 1'b0;
         recal = 1'b0;
+        osr = 2'b01;
+        lp = 1'b0;
         cycles(1);
         #(HALF_NS / 2) rst_n = 1'b1;
         for (int cycle = 1; cycle <= 8; cycle++) begin

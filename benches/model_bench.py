@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import command_bench  # noqa: E402
 import comparator_offset_measure  # noqa: E402
+import decimation  # noqa: E402
 import frontend_offset_measure  # noqa: E402
 import modulator_measure  # noqa: E402
 import noise_fit  # noqa: E402
@@ -23,6 +24,7 @@ import spicedata  # noqa: E402
 ROOT = os.getcwd()
 MODEL_RUN = os.path.join(ROOT, "build", "model", "model_run")
 CALIBRATE = os.path.join(ROOT, "build", "model", "calibrate")
+DECIMATE = os.path.join(ROOT, "build", "model", "decimate")
 
 # loop coefficients, whole numbers of unit capacitors, and the bench reference;
 # where the settling bench runs, its b1, c2 and a2 replace these
@@ -34,6 +36,10 @@ SIGNAL_BIN = 67
 AMPLITUDE_V = 0.4
 SETTLE_CYCLES = 1024
 SNDR_SEED = 1
+
+# the record's words at R = 128, and sines on exactly 1 and 3 kHz for the filter's gain
+DECIMATION_OSR = 1
+GAIN_BINS = {"1k": 64, "3k": 192}
 
 # the modulator bench's window: 16 cycles in reset, 32 discarded, 256 counted
 RESET_CYCLES = modulator_measure.RESET_CYCLES
@@ -245,8 +251,39 @@ def bench_sndr(env):
             spectrum.plot_spectrum(bits, SIGNAL_BIN, os.path.join(env["SIGNOFF_DIR"], "spectrum.png"),
                                    f"model at {os.environ.get('SIGNOFF_CORNER', '?')}, "
                                    f"{os.environ.get('SIGNOFF_TEMP', '?')} C")
+
+        # the same record through the RTL decimator
+        words = decimated_words(record, env["SIGNOFF_DIR"], f"decimate_noise{noise_on}")
+        ratio = decimation.RATIO[DECIMATION_OSR]
+        prefix = "decimated_sndr" if noise_on else "decimated_sndr_quiet"
+        figures[f"{prefix}_db"] = decimation.measure(words, SIGNAL_BIN, ratio)["sndr_db"]
+        figures[f"{prefix}_corrected_db"] = decimation.measure(words, SIGNAL_BIN, ratio, corrected=True)["sndr_db"]
+    figures.update(decimator_gains(path, env["SIGNOFF_DIR"]))
     figures.update(inband_parts(parameters))
     figures["x1_cm_error_mv"] = noise_figures["x1_cm_error_mv"]
+    return figures
+
+
+def decimated_words(record, folder, name):
+    """The words of a model record through the RTL decimator, the last RECORD cycles' worth"""
+    bits = [1 if bit > 0 else 0 for bit in spectrum.read_record(record)]
+    outputs = decimation.run(DECIMATE, decimation.stimulus(bits, DECIMATION_OSR), folder, name)
+    return decimation.settled_words(outputs, RECORD // decimation.RATIO[DECIMATION_OSR])
+
+
+def decimator_gains(parameters, folder):
+    """The decimator's gain at 1 and 3 kHz, from quiet model records through the RTL"""
+    figures = {}
+    ratio = decimation.RATIO[DECIMATION_OSR]
+    for label, signal_bin in GAIN_BINS.items():
+        record = os.path.join(folder, f"record_{label}.txt")
+        run_model(MODEL_RUN, [f"+params={parameters}", f"+seed={SNDR_SEED}", "+noise=0",
+                              f"+cycles={SETTLE_CYCLES + RECORD}", f"+amplitude={AMPLITUDE_V:.9g}",
+                              f"+bin={signal_bin}", f"+record={RECORD}", f"+out={record}"],
+                  f"model_run at bin {signal_bin}, noise off")
+        bits = spectrum.read_record(record)[-RECORD:]
+        words = decimated_words(record, folder, f"decimate_{label}")
+        figures[f"decimator_gain_{label}_db"] = decimation.gain_db(words, bits, signal_bin, ratio)
     return figures
 
 
@@ -364,7 +401,7 @@ def main(argv=None):
         env = command_bench.environment()
         figures = BENCHES[options.bench](env)
     except (command_bench.BenchError, ModelError, spicedata.SpiceDataError, spectrum.SpectrumError,
-            ota_measure.MeasureError, ValueError, OSError) as error:
+            decimation.DecimationError, ota_measure.MeasureError, ValueError, OSError) as error:
         print(f"model_bench {options.bench}: no figure: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -15,6 +15,7 @@ SCRIPT = os.path.join(ROOT, "benches", "datasheet_plots.py")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import datasheet_plots  # noqa: E402
+import decimation  # noqa: E402
 import model_bench  # noqa: E402
 import spectrum  # noqa: E402
 import spicedata  # noqa: E402
@@ -106,11 +107,18 @@ def spec(tmp_path_factory):
               f"+cycles={model_bench.SETTLE_CYCLES + model_bench.RECORD}", f"+amplitude={model_bench.AMPLITUDE_V}",
               f"+bin={model_bench.SIGNAL_BIN}", f"+record={model_bench.RECORD}", f"+out={record}")
     sndr = spectrum.sndr_db(spectrum.read_record(record)[-model_bench.RECORD:], model_bench.SIGNAL_BIN)
+    scratch = str(tmp_path_factory.mktemp("words"))
+    words = model_bench.decimated_words(record, scratch, "decimate_noise1")
+    ratio = decimation.RATIO[model_bench.DECIMATION_OSR]
+    decimated = decimation.measure(words, model_bench.SIGNAL_BIN, ratio)["sndr_db"]
     for temperature in ("-40.0", "85.0"):
         folder = bench_folder(root / "model_sndr" / f"ss_cold_temp_{temperature}")
         shutil.copy(IDEAL, folder / "model.params")
         shutil.copy(record, folder / "record_noise1.txt")
-        (folder / "command.log").write_text(f"running model_run, noise on\nsndr_db = {sndr:.6g}\n")
+        shutil.copy(os.path.join(scratch, "decimate_noise1_outputs.txt"), folder)
+        (folder / "command.log").write_text(f"running model_run, noise on\nsndr_db = {sndr:.6g}\n"
+                                            f"decimated_sndr_db = {decimated:.6g}\n"
+                                            "decimator_gain_1k_db = -0.67\ndecimator_gain_3k_db = -6.33\n")
 
     print("writing model_offset folders")
     for corner, sample, before, after in (("tt", 1, 0.9, 0.1), ("tt", 2, -2.1, 0.3), ("ff_hot", 1, 1.7, -0.4)):
@@ -200,6 +208,12 @@ def test_states_plot(spec, tmp_path):
     check_png(path)
 
 
+def test_decimator_plot(spec, tmp_path):
+    path = tmp_path / "decimator.png"
+    datasheet_plots.plot_decimator(str(spec), str(path), "synthetic run")
+    check_png(path)
+
+
 def test_loop_plot(spec, tmp_path):
     path = tmp_path / "loop.png"
     datasheet_plots.plot_loop(str(spec), str(path), "synthetic run")
@@ -256,6 +270,10 @@ BREAKS = {
     "garbled loop": ("loop", "ota1_loop/ss_cold/ota1_loop_v.txt",
                      open(os.path.join(CASES, "ota_garbled", "ota1_loop_v.txt")).read()),
     "missing corner": ("loop", "ota1_loop/ff_hot", None),
+    "garbled words": ("decimator", "model_sndr/ss_cold_temp_85.0/decimate_noise1_outputs.txt", "1 5 1\n1 x 1\n"),
+    "missing gain": ("decimator", "model_sndr/ss_cold_temp_-40.0/command.log", "decimated_sndr_db = 89\n"),
+    "words unlike the log": ("decimator", "model_sndr/ss_cold_temp_85.0/command.log",
+                             "decimated_sndr_db = 60\ndecimator_gain_1k_db = -0.67\ndecimator_gain_3k_db = -6.33\n"),
 }
 
 

@@ -1,4 +1,4 @@
-"""Tests of the Icarus reset test on the controller and on stand-ins"""
+"""Tests of the Icarus reset test on the digital top and on stand-ins"""
 
 import os
 import subprocess
@@ -19,7 +19,7 @@ def run(tmp_path, *arguments):
                           capture_output=True, text=True)
 
 
-def test_controller_has_no_unknown_output(tmp_path):
+def test_top_has_no_unknown_output(tmp_path):
     result = run(tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
     assert logic_reset.unknown_outputs(result.stdout) == 0
@@ -30,6 +30,13 @@ def test_counts_each_unknown_bit(tmp_path):
     result = run(tmp_path, "--rtl", os.path.join(CASES, "cal_ctrl_unreset.sv"))
     assert result.returncode == 0, result.stdout + result.stderr
     assert logic_reset.unknown_outputs(result.stdout) == 2
+
+
+def test_counts_the_decimator_unknown_bits(tmp_path):
+    # data[3:0] never reset, and no word boundary within the test
+    result = run(tmp_path, "--decimator", os.path.join(CASES, "sinc3_unreset.sv"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert logic_reset.unknown_outputs(result.stdout) == 4
 
 
 @pytest.mark.parametrize("name", ["cal_ctrl_garbled.sv", "cal_ctrl_missing.sv"])
