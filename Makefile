@@ -130,6 +130,11 @@ logic-bench:
 logic-reset:
 	$(PYTHON) benches/logic_reset.py
 
+# the sinc3 decimator against its reference, with the model's sine as one case
+.PHONY: decimator-bench
+decimator-bench: model
+	$(PYTHON) benches/decimator_bench.py
+
 # about 3 minutes of CPU, results under build/flow
 flow:
 	$(PYTHON) flow/run.py build/flow

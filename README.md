@@ -255,6 +255,7 @@ comparator extracted) in the CI sign-off run of commit 223d58f:
 |---|---|---|
 | `make logic-bench` | logic_bench | the self-checking testbench around the model in Verilator |
 | `make logic-reset` | logic_reset | the reset test in Icarus |
+| `make decimator-bench` | decimator_bench | the sinc3 decimator in Verilator against its reference (`benches/sinc3_reference.py`), cycle by cycle |
 | `make flow` | logic_flow | the OpenROAD flow on sky130hd, routed and timed at the slow and fast corners (about 3 CPU-minutes) |
 | `make calibrate` | | builds `build/model/calibrate`, one calibration on the model |
 
