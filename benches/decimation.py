@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import subprocess
 
 import numpy
@@ -28,44 +29,62 @@ def stimulus(bits, osr=1, reset_cycles=RESET_CYCLES):
     return "\n".join(lines) + "\n"
 
 
+def driver_cycles(output):
+    """Cycles that the driver reports on finishing, from its line 'decimate: N cycles'"""
+    found = re.findall(r"^decimate: (\d+) cycles$", output, re.M)
+    if len(found) != 1:
+        raise DecimationError("the driver did not print one line 'decimate: N cycles'")
+    return int(found[0])
+
+
 def read_outputs(path, cycles):
-    """The driver's lines (valid data settled), one a cycle, as a list of tuples"""
+    """The driver's lines 'valid data settled', exactly one a cycle"""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
     except OSError as error:
         raise DecimationError(f"cannot read {path}: {error.strerror}")
     if len(lines) != cycles:
-        raise DecimationError(f"{path} holds {len(lines)} cycles, the stimulus {cycles}")
+        raise DecimationError(f"{path} holds {len(lines)} lines, expected {cycles}")
     outputs = []
     for number, line in enumerate(lines, 1):
-        words = line.split()
-        if len(words) != 3 or words[0] not in ("0", "1") or words[2] not in ("0", "1"):
+        fields = line.split()
+        if len(fields) != 3 or not all(re.fullmatch(r"-?\d+", field) for field in fields):
             raise DecimationError(f"{path} line {number}: expected 'valid data settled', found {line!r}")
-        try:
-            data = int(words[1])
-        except ValueError:
-            raise DecimationError(f"{path} line {number}: data {words[1]!r} is not a whole number")
-        outputs.append((int(words[0]), data, int(words[2])))
+        valid, data, settled = (int(field) for field in fields)
+        if valid not in (0, 1) or settled not in (0, 1):
+            raise DecimationError(f"{path} line {number}: valid and settled must be 0 or 1, found {line!r}")
+        if not -(1 << 25) <= data < (1 << 25):
+            raise DecimationError(f"{path} line {number}: data {data} lies outside 26 bits")
+        outputs.append((valid, data, settled))
     return outputs
 
 
 def run(binary, text, folder, name):
     """Run the decimator's driver on a stimulus and return its per-cycle outputs"""
     if not os.access(binary, os.X_OK):
-        raise DecimationError(f"{binary} is not built (make model)")
+        raise DecimationError(f"{binary} is not built")
+    cycles = text.count("\n")
     stimulus_path = os.path.join(folder, f"{name}_stimulus.txt")
     outputs_path = os.path.join(folder, f"{name}_outputs.txt")
     with open(stimulus_path, "w") as handle:
         handle.write(text)
+    if os.path.exists(outputs_path):
+        os.remove(outputs_path)
     try:
         result = subprocess.run([binary, f"+in={stimulus_path}", f"+out={outputs_path}"],
                                 capture_output=True, text=True, timeout=DRIVER_TIMEOUT_S)
     except subprocess.TimeoutExpired:
         raise DecimationError(f"the decimator ran past {DRIVER_TIMEOUT_S} s on {name}") from None
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise DecimationError(f"the decimator failed on {name}: {(result.stderr or result.stdout).strip()[-400:]}")
-    return read_outputs(outputs_path, text.count("\n"))
+        print(result.stdout[-2000:] + result.stderr[-2000:])
+        raise DecimationError(f"the decimator stopped with exit {result.returncode} on {name}")
+    ran = driver_cycles(result.stdout)
+    if ran != cycles:
+        raise DecimationError(f"{name}: the driver ran {ran} cycles of {cycles}")
+    return read_outputs(outputs_path, cycles)
 
 
 def settled_words(outputs, count):

@@ -4,7 +4,6 @@
 import argparse
 import os
 import random
-import re
 import resource
 import shutil
 import subprocess
@@ -12,6 +11,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import decimation  # noqa: E402
 import sinc3_reference  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -206,62 +206,9 @@ def build(work, rtl):
     return os.path.join(work, "decimate")
 
 
-def write_rows(path, rows):
-    with open(path, "w") as handle:
-        handle.writelines(" ".join(str(value) for value in row) + "\n" for row in rows)
-
-
-def driver_cycles(output):
-    """Cycles that the driver reports on finishing, from its line 'decimate: N cycles'"""
-    found = re.findall(r"^decimate: (\d+) cycles$", output, re.M)
-    if len(found) != 1:
-        raise BenchError("the driver did not print one line 'decimate: N cycles'")
-    return int(found[0])
-
-
-def read_outputs(path, cycles):
-    """The driver's lines 'valid data settled', exactly one a cycle"""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}")
-    if len(lines) != cycles:
-        raise BenchError(f"{path} holds {len(lines)} lines, expected {cycles}")
-    outputs = []
-    for number, line in enumerate(lines, 1):
-        fields = line.split()
-        if len(fields) != 3 or not all(re.fullmatch(r"-?\d+", field) for field in fields):
-            raise BenchError(f"{path} line {number}: expected 'valid data settled', found {line!r}")
-        valid, data, settled = (int(field) for field in fields)
-        if valid not in (0, 1) or settled not in (0, 1):
-            raise BenchError(f"{path} line {number}: valid and settled must be 0 or 1, found {line!r}")
-        if not -(1 << 25) <= data < (1 << 25):
-            raise BenchError(f"{path} line {number}: data {data} lies outside 26 bits")
-        outputs.append((valid, data, settled))
-    return outputs
-
-
 def run_case(binary, work, name, rows):
-    stimulus_path = os.path.join(work, f"{name}.stim")
-    outputs_path = os.path.join(work, f"{name}.out")
-    write_rows(stimulus_path, rows)
-    if os.path.exists(outputs_path):
-        os.remove(outputs_path)
-    try:
-        result = subprocess.run([binary, f"+in={stimulus_path}", f"+out={outputs_path}"],
-                                capture_output=True, text=True, timeout=RUN_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"case {name} ran past {RUN_TIMEOUT_S} s") from None
-    with open(os.path.join(work, f"{name}.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        print(result.stdout[-2000:] + result.stderr[-2000:])
-        raise BenchError(f"case {name} stopped with exit {result.returncode}")
-    cycles = driver_cycles(result.stdout)
-    if cycles != len(rows):
-        raise BenchError(f"case {name}: the driver ran {cycles} cycles of {len(rows)}")
-    return read_outputs(outputs_path, len(rows))
+    text = "".join(" ".join(str(value) for value in row) + "\n" for row in rows)
+    return decimation.run(binary, text, work, name)
 
 
 # --- Comparison ----------------------------------------------------------------------
@@ -361,6 +308,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, sinc3_reference.StimulusError, sinc3_reference.FormMismatch) as error:
+    except (BenchError, decimation.DecimationError, sinc3_reference.StimulusError,
+            sinc3_reference.FormMismatch) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

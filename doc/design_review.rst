@@ -421,3 +421,66 @@ by hand arithmetic, with no circuit simulation.
      - open
      - None.
      - Row ``startup``, x2's common mode, at every corner.
+
+Review of the later work
+------------------------
+
+The later work (the sinc3 decimator and the low-power range) was reviewed in
+the same way as the plan, by reading and hand arithmetic, before it was
+built. The decimator's findings are fixed and covered by the tests listed.
+The low-power range is not built yet, so its finding stays open in
+``signoff/pending`` with the range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14
+     - In the low-power range the bias sets the tail's and loads' headroom
+       with 0.5 uA through resistor strings (200 and 300 mV). A quarter of the
+       current leaves 50 and 75 mV, and at an input common mode of 1.0 V the
+       tail leaves saturation. Keeping the bias at full current instead costs
+       4.9 uA of a 12 uA budget.
+     - serious
+     - In lp the replicas keep their voltage drops, and the unused vbn_casc
+       branch goes (it went with the repairs of the first cut).
+     - An lp headroom row at ss_cold from an operating point, with the range.
+       Not built yet.
+   * - 15
+     - The settled flag rises three words after reset, while cal_short keeps
+       the input shorted for 20,896 cycles and the trim code steps, so 160
+       words that carry the calibration are flagged good, and again after
+       every recal.
+     - serious
+     - settled stays low while rst_n or cal_short is high and restarts its
+       three-word count when cal_short falls, when lp changes and when R
+       changes.
+     - decimator_bench cases through reset, a whole calibration, cal_done, a
+       recal and lp changes, compared on every cycle with the reference, and
+       logic_bench's check that settled is low while cal_short is high in
+       the digital top.
+   * - 16
+     - The controller's clock never stops: about 290 flip-flops of cal_ctrl
+       and sinc3 at 1.024 MHz draw several microamps, where the plan says
+       that the logic's power stops after calibration.
+     - serious
+     - The controller's sequence runs on a clock gated by the kit's clock-gate
+       cell, stopped after cal_done, with the recal synchroniser on the free
+       clock. The combs run on a second gated clock, once a word.
+     - logic_bench counts the gated clock's edges between cal_done and the
+       restart by recal in every case, and fails on any. The flow prints the
+       digital top's power after calibration from a gate-level run.
+   * - 17
+     - With the decimator and the low-power range as separate benches, CI
+       grows to about 183 CPU-minutes on a fast machine and 510 on a slow
+       one, which a 2-core machine cannot run in 120 minutes.
+     - serious
+     - The decimated SNDR comes from model_sndr's own record, and the
+       decimator bench runs the RTL only. The low-power range's runs are
+       shared as planned when it is built.
+     - ``ci:cpu_minutes`` in ``signoff/pending``, with each CI run's figure.

@@ -7,6 +7,7 @@ import sys
 
 import pytest
 
+import decimation
 import decimator_bench
 import sinc3_reference
 
@@ -25,44 +26,44 @@ def fake_driver(folder, body):
 
 
 def test_reads_the_driver_outputs():
-    outputs = decimator_bench.read_outputs(os.path.join(CASES, "outputs_good.txt"), 4)
+    outputs = decimation.read_outputs(os.path.join(CASES, "outputs_good.txt"), 4)
     assert outputs == [(0, 0, 0), (0, 0, 0), (1, 333375, 0), (0, 333375, 0)]
 
 
 @pytest.mark.parametrize("name", ["outputs_garbled.txt", "outputs_two_fields.txt", "outputs_short.txt",
                                   "outputs_long.txt", "outputs_valid_two.txt", "outputs_wide.txt", "missing.txt"])
 def test_rejects_a_bad_output_file(name):
-    with pytest.raises(decimator_bench.BenchError):
-        decimator_bench.read_outputs(os.path.join(CASES, name), 4)
+    with pytest.raises(decimation.DecimationError):
+        decimation.read_outputs(os.path.join(CASES, name), 4)
 
 
 def test_reads_the_driver_finishing():
-    assert decimator_bench.driver_cycles("decimate: 2504 cycles\n- Verilator: $finish\n") == 2504
+    assert decimation.driver_cycles("decimate: 2504 cycles\n- Verilator: $finish\n") == 2504
 
 
 @pytest.mark.parametrize("output", ["", "decimate: cycles\n", "decimate: 4 cycles\ndecimate: 4 cycles\n",
                                     "%Error: decimate: line 3 is not 'rst_n cal_short lp osr bs'\n"])
 def test_rejects_a_case_without_its_finishing_line(output):
-    with pytest.raises(decimator_bench.BenchError):
-        decimator_bench.driver_cycles(output)
+    with pytest.raises(decimation.DecimationError):
+        decimation.driver_cycles(output)
 
 
 def test_fails_a_driver_that_stops_early(tmp_path):
     rows = decimator_bench.stimulus([1] * 4)
     driver = fake_driver(str(tmp_path), 'head -n 3 "$in" | sed "s/.*/0 0 0/" > "$out"\necho "decimate: 3 cycles"\n')
-    with pytest.raises(decimator_bench.BenchError, match="3 cycles of 8"):
+    with pytest.raises(decimation.DecimationError, match="3 cycles of 8"):
         decimator_bench.run_case(driver, str(tmp_path), "short", rows)
 
 
 def test_fails_a_driver_that_crashes(tmp_path):
     driver = fake_driver(str(tmp_path), 'echo "%Error: out of memory"\nexit 134\n')
-    with pytest.raises(decimator_bench.BenchError, match="exit 134"):
+    with pytest.raises(decimation.DecimationError, match="exit 134"):
         decimator_bench.run_case(driver, str(tmp_path), "crash", decimator_bench.stimulus([1] * 4))
 
 
 def test_fails_a_driver_that_writes_too_few_lines(tmp_path):
     driver = fake_driver(str(tmp_path), 'head -n 5 "$in" | sed "s/.*/0 0 0/" > "$out"\necho "decimate: 8 cycles"\n')
-    with pytest.raises(decimator_bench.BenchError, match="5 lines, expected 8"):
+    with pytest.raises(decimation.DecimationError, match="5 lines, expected 8"):
         decimator_bench.run_case(driver, str(tmp_path), "few", decimator_bench.stimulus([1] * 4))
 
 
