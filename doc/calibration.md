@@ -77,8 +77,11 @@ about two counts.
 
 ## Registers
 
-Every register is reset by rst_n. All are clocked on the rising edge of clk
-except bs_sampled.
+Every register is reset by rst_n. The sequence's registers run on a copy of
+clk gated by the kit's clock-gate cell, which is enabled while cal_done is
+low and in the cycle that restarts the sequence after a recal, so the
+controller's clock stops once the code is held. recal_sync runs on clk
+itself. Every register but bs_sampled is clocked on the rising edge.
 
 | Register | Width | Reset | Contents |
 |---|---|---|---|
@@ -138,10 +141,16 @@ one count). The bench aims at one count, and a case that misses that aim is a
 failure unless `benches/logic_bench.py` lists it with its cause. A listed case
 that meets the aim fails as well, so the list must be kept true.
 
-The Icarus reset test (`make logic-reset`, bench logic_reset) holds reset with
-bs and recal unknown, releases it, and counts the output bits that are X or Z
-in reset and over the eight cycles after it. `make flow` takes the controller
-through the OpenROAD flow on sky130hd at 1.024 MHz, with the slow
+In every case logic_bench also counts the edges of the gated sequence clock
+from the end of the cycle in which cal_done rises until a recal restarts the
+sequence, and a single edge is a failure. It runs the controller inside the
+digital top (`rtl/girdlesigma_digital.sv`) beside the decimator, and checks
+that the decimator's settled flag is low while cal_short is high.
+
+The Icarus reset test (`make logic-reset`, bench logic_reset) holds reset
+with every input of the digital top unknown, releases it, and counts the
+output bits that are X or Z in reset and over the eight cycles after it.
+`make flow` takes the digital top through the OpenROAD flow on sky130hd at 1.024 MHz, with the slow
 (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5%
 derate, and prints the worst slack of the routed layout and its routing and
 antenna violations.
