@@ -130,6 +130,6 @@ logic-bench:
 logic-reset:
 	$(PYTHON) benches/logic_reset.py
 
-# about 3 minutes of CPU, results under build/flow
-flow:
+# about 7 minutes of CPU, results under build/flow
+flow: build/model/model_run
 	$(PYTHON) flow/run.py build/flow

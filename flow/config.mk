@@ -1,10 +1,16 @@
-# Calibration controller on sky130hd
+# girdlesigma digital top on sky130hd
 
-export DESIGN_NAME = cal_ctrl
-export DESIGN_NICKNAME = cal_ctrl
+export DESIGN_NAME = girdlesigma_digital
+export DESIGN_NICKNAME = girdlesigma_digital
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(PROJECT_ROOT)/rtl/cal_ctrl.sv
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/clock_gate.sv \
+                       $(PROJECT_ROOT)/rtl/cal_ctrl.sv \
+                       $(PROJECT_ROOT)/rtl/sinc3.sv \
+                       $(PROJECT_ROOT)/rtl/girdlesigma_digital.sv
+
+# Read the SystemVerilog with slang, since the stock reader rejects the decimator's functions
+export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 
 export CORE_UTILIZATION = 40
@@ -17,3 +23,6 @@ export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
+
+# Typical corner for the power after calibration
+export TYPICAL_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__tt_025C_1v80.lib

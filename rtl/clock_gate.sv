@@ -7,7 +7,7 @@ module clock_gate (
 );
 
 `ifdef SYNTHESIS
-    sky130_fd_sc_hd__dlclkp_1 cell (.CLK(clk), .GATE(enable), .GCLK(gated));
+    sky130_fd_sc_hd__dlclkp_1 icg (.CLK(clk), .GATE(enable), .GCLK(gated));
 `else
     // Latch the enable while the clock is low, as the kit's cell does
     logic enable_latched;

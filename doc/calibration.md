@@ -140,33 +140,69 @@ that meets the aim fails as well, so the list must be kept true.
 
 The Icarus reset test (`make logic-reset`, bench logic_reset) holds reset with
 bs and recal unknown, releases it, and counts the output bits that are X or Z
-in reset and over the eight cycles after it. `make flow` takes the controller
+in reset and over the eight cycles after it. `make flow` takes the digital top
+(`rtl/girdlesigma_digital.sv`, which holds the controller and the decimator)
 through the OpenROAD flow on sky130hd at 1.024 MHz, with the slow
 (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5%
-derate, and prints the worst slack of the routed layout and its routing and
-antenna violations.
+derate. It prints the worst slack of the routed layout, the gating checks of
+both clock gates and the routing and antenna violations, and it fails if the
+constraints leave a port or an endpoint untimed. It then measures the power
+after calibration (see below).
 
 The planted fault `tests/faults/cal_ctrl_late_window.patch` opens every count
 window one cycle late. The fault check of `signoff` applies it to a copy and
 must see logic_bench fail.
 
+## Power after calibration
+
+Once cal_done rises, the sequence's clock gate stays closed and only the recal
+synchroniser of the controller is still clocked, so the power of the digital
+top is mostly that of the decimator. `make flow` measures it on the routed
+netlist. The real-number model (`build/model/model_run`, with the typed-in
+parameters and seed 1) writes the bitstream of a -6 dBFS sine, and
+`flow/power_bench.sv` plays it into the routed netlist in Icarus with the
+kit's cell models at unit delay, with osr at 01 and recal low. The bench
+calibrates from reset and records the activity of every net over the 4096
+cycles (32 words) after cal_done. The same bench runs on the RTL, and the
+flow fails unless the cycle of cal_done, the trim code and every word agree.
+OpenROAD then reads the record with the routed layout's SPEF and the typical
+Liberty (tt, 25 C, 1.80 V).
+
+| Clock | lp | Total | Internal | Switching | Leakage |
+|---|---|---|---|---|---|
+| 1.024 MHz | low | 14.80 uW | 9.61 uW | 5.19 uW | 0.010 uW |
+| 256 kHz | high | 3.71 uW | 2.40 uW | 1.30 uW | 0.010 uW |
+
+The record annotates 2038 of the 2054 nets. The other 16 are the clock tree
+ahead of the gates, whose activity OpenROAD takes from the clock itself (two
+edges a cycle, as in the record). At 1.024 MHz the clock network takes
+4.84 uW, because its 33 buffers are all sky130_fd_sc_hd__clkbuf_16 and
+clock tree synthesis added delay buffers and dummy loads. The 78 integrator
+registers take 4.10 uW, and their adders most of the 4.80 uW of combinational
+power. The 104 registers behind the word gate take 0.17 uW and the
+controller's registers 0.13 uW. Note that the glitches in the adders follow
+the cell models' unit delays, so the combinational part is an estimate.
+
 ## Results
 
 Each figure below comes from `signoff sim signoff/girdlesigma.toml BENCH --corner tt`
-on the controller as committed. The logic_bench figures are from the model
-with the typed-in parameters, and the flow's figures are from the routed
-layout on sky130hd.
+on the controller as committed, except the logic_flow figures, which come
+from `make flow` on the digital top. The logic_bench figures are from the
+model with the typed-in parameters, and the flow's figures are from the
+routed layout on sky130hd.
 
 | Bench | Figure | Result |
 |---|---|---|
 | logic_bench | failed checks in 139 cases | 0 |
 | logic_bench | listed misses | 2 |
 | logic_reset | output bits unknown in and after reset (Icarus 13) | 0 |
-| logic_flow | worst setup slack, slow corner (rst_n recovery at bs_sampled) | 386.79 ns |
-| logic_flow | worst hold slack, fast corner (recal into its first synchronising register) | 0.12 ns |
+| logic_flow | worst setup slack, slow corner (rst_n recovery at the decimator's bs_sampled) | 386.44 ns |
+| logic_flow | worst hold slack, fast corner (integral3 into delay1, from the free clock into the word clock) | 0.10 ns |
+| logic_flow | worst gating checks of both clock gates, setup and hold | 971.27 ns, 0.64 ns |
 | logic_flow | routing DRC errors and antenna violations | 0 |
-| logic_flow | cells, without taps and fill | 587 (5879 um^2) |
-| logic_flow | CPU time of the flow and its report (user plus system) | 163 s |
+| logic_flow | cells, without taps and fill | 1691 (18,730.5 um^2) |
+| logic_flow | power after calibration at 1.024 MHz and at 256 kHz | 14.80 uW, 3.71 uW |
+| logic_flow | CPU time of the flow, its report and the power (user plus system) | 408 s |
 
 The two listed misses lie 0.3 code above a boundary, where the residuals of
 codes k and k + 1 differ by 1.6 counts. The counts of the two codes tie about
