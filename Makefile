@@ -144,6 +144,6 @@ logic-reset:
 decimator-bench: model
 	$(PYTHON) benches/decimator_bench.py
 
-# about 3 minutes of CPU, results under build/flow
-flow:
+# about 7 minutes of CPU, results under build/flow
+flow: build/model/model_run
 	$(PYTHON) flow/run.py build/flow
