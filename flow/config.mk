@@ -26,3 +26,9 @@ export SETUP_SLACK_MARGIN = 0.1
 
 # Typical corner for the power after calibration
 export TYPICAL_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+# Build the clock trees from small buffers and without dummy loads
+# The default tree of clkbuf_16 cells took a third of the power after
+# calibration, and the clock's 976 ns period needs no tighter skew.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
+                  -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4}
