@@ -164,3 +164,25 @@ run, so the machine ran about a fifth slower than in the first.
 The total stays open in ``signoff/pending``. By division, 180 CPU-minutes
 need at least 90 minutes of wall time on a machine with 2 cores, inside the
 120 at which a run does not land, and a machine a third slower would pass it.
+
+The decimator and the digital top
+---------------------------------
+
+The CI run of commit 885ede2 on a fresh clone, with the decimator, its bench
+and its planted fault added and the flow taking the whole digital top, used
+176.6 CPU-minutes in 1582 s on eight cores. Its ss_cold agreement run took
+486.2 s of analysis, so the machine ran at about the speed of the run of
+commit 223d58f. The additions were kept small:
+
+- The decimated SNDR comes from the SNDR bench's own records, two more quiet
+  model runs for the filter's gain and three short runs of the RTL, a few
+  seconds in all.
+- The decimator bench runs the RTL alone, 38 cases in 11.2 s of CPU with its
+  build, and its planted fault repeats only that bench.
+- The flow of the digital top took 7.1 minutes against the controller's 4.0,
+  because it places and routes 1680 cells instead of 587 and runs the
+  gate-level power at both clocks (26 s).
+
+Every other bench took the same time within the machine's own spread
+(model_offset 57.2 minutes, the five modulator runs 43.7, the three
+agreement runs 32.1), so the total stays open in ``signoff/pending``.

@@ -176,43 +176,43 @@ calibrates from reset and records the activity of every net over the 4096
 cycles (32 words) after cal_done. The same bench runs on the RTL, and the
 flow fails unless the cycle of cal_done, the trim code and every word agree.
 OpenROAD then reads the record with the routed layout's SPEF and the typical
-Liberty (tt, 25 C, 1.80 V).
+Liberty (tt, 25 C, 1.80 V). The figures below are from the logic_flow bench
+of the CI sign-off run of commit 885ede2.
 
 | Clock | lp | Total | Internal | Switching | Leakage |
 |---|---|---|---|---|---|
-| 1.024 MHz | low | 14.80 uW | 9.61 uW | 5.19 uW | 0.010 uW |
-| 256 kHz | high | 3.71 uW | 2.40 uW | 1.30 uW | 0.010 uW |
+| 1.024 MHz | low | 12.23 uW | 7.55 uW | 4.67 uW | 0.010 uW |
+| 256 kHz | high | 3.06 uW | 1.89 uW | 1.17 uW | 0.010 uW |
 
-The record annotates 2038 of the 2054 nets. The other 16 are the clock tree
+The record annotates 2049 of the 2064 nets. The other 15 are the clock tree
 ahead of the gates, whose activity OpenROAD takes from the clock itself (two
-edges a cycle, as in the record). At 1.024 MHz the clock network takes
-4.84 uW, because its 33 buffers are all sky130_fd_sc_hd__clkbuf_16 and
-clock tree synthesis added delay buffers and dummy loads. The 78 integrator
-registers take 4.10 uW, and their adders most of the 4.80 uW of combinational
-power. The 104 registers behind the word gate take 0.17 uW and the
-controller's registers 0.13 uW. Note that the glitches in the adders follow
-the cell models' unit delays, so the combinational part is an estimate.
+edges a cycle, as in the record). The clock trees are built from clkbuf_2
+and clkbuf_4 cells without dummy loads, which took the power at 1.024 MHz
+from 14.80 to 12.23 uW (see the note on the clock tree of the digital top).
+The 78 integrator registers and their adders take most of the rest, and the
+registers behind the word gate and the controller's registers a few tenths
+of a microwatt. Note that the glitches in the adders follow the cell models'
+unit delays, so the combinational part is an estimate.
 
 ## Results
 
-Each figure below comes from `signoff sim signoff/girdlesigma.toml BENCH --corner tt`
-on the controller as committed, except the logic_flow figures, which come
-from `make flow` on the digital top. The logic_bench figures are from the
+Each figure below comes from the CI sign-off run of commit 885ede2
+(`signoff run signoff/girdlesigma.toml`). The logic_bench figures are from the
 model with the typed-in parameters, and the flow's figures are from the
 routed layout on sky130hd.
 
 | Bench | Figure | Result |
 |---|---|---|
-| logic_bench | failed checks in 139 cases | 0 |
+| logic_bench | failed checks in 139 cases, the gated clock's edges after cal_done included | 0 |
 | logic_bench | listed misses | 2 |
-| logic_reset | output bits unknown in and after reset (Icarus 13) | 0 |
-| logic_flow | worst setup slack, slow corner (rst_n recovery at the decimator's bs_sampled) | 386.44 ns |
-| logic_flow | worst hold slack, fast corner (integral3 into delay1, from the free clock into the word clock) | 0.10 ns |
-| logic_flow | worst gating checks of both clock gates, setup and hold | 971.27 ns, 0.64 ns |
+| logic_reset | output bits of the digital top unknown in and after reset (Icarus 13) | 0 |
+| logic_flow | worst setup slack, slow corner (rst_n recovery at the decimator's bs_sampled) | 386.34 ns |
+| logic_flow | worst hold slack, fast corner | 0.13 ns |
+| logic_flow | worst gating checks of both clock gates, setup and hold | 971.27 ns, 0.70 ns |
 | logic_flow | routing DRC errors and antenna violations | 0 |
-| logic_flow | cells, without taps and fill | 1691 (18,730.5 um^2) |
-| logic_flow | power after calibration at 1.024 MHz and at 256 kHz | 14.80 uW, 3.71 uW |
-| logic_flow | CPU time of the flow, its report and the power (user plus system) | 408 s |
+| logic_flow | cells, without taps and fill | 1680 (18,072.3 um^2) |
+| logic_flow | power after calibration at 1.024 MHz and at 256 kHz | 12.23 uW, 3.06 uW |
+| logic_flow | CPU time of the flow, its report and the power (user plus system) | 424 s |
 
 The two listed misses lie 0.3 code above a boundary, where the residuals of
 codes k and k + 1 differ by 1.6 counts. The counts of the two codes tie about
@@ -226,8 +226,8 @@ codes k and k + 1 differ by 1.6 counts. The counts of the two codes tie about
 Both residuals are within the 1.5 mV limit of the specification on the offset
 after calibration.
 
-With the planted late count window, `signoff run signoff/girdlesigma.toml --only faults`
-saw logic_bench fail with 22 failed checks, so the fault is caught.
+With the planted late count window, the fault check of the same CI run saw
+logic_bench fail with 22 failed checks, so the fault is caught.
 
 ## Calibrating on the model
 
