@@ -4,7 +4,7 @@
 module logic_reset;
 
     localparam real HALF_NS = 488.28125;
-    localparam int  WIDTH = 38;
+    localparam int  WIDTH = 37;
 
     logic               clk = 1'b0;
     logic               rst_n = 1'bx;
