@@ -19,14 +19,39 @@ class DecimationError(Exception):
     pass
 
 
-def stimulus(bits, osr=1, reset_cycles=RESET_CYCLES):
-    """Driver lines (rst_n cal_short lp osr bs): reset, then one bit a cycle, converting"""
-    lines = ["0 0 0 %d 0" % osr] * reset_cycles
+def steps(count, initial, changes=None):
+    """A level for each cycle, from an initial value and {cycle: new value}"""
+    levels = []
+    value = initial
+    changes = changes or {}
+    for cycle in range(count):
+        value = changes.get(cycle, value)
+        levels.append(value)
+    return levels
+
+
+def stimulus(bits, osr=1, cal_short=0, lp=0, reset=()):
+    """Driver rows (rst_n, cal_short, lp, osr, bs), one a cycle
+
+    Cycles count from the release, and the rows start with RESET_CYCLES in
+    reset. osr, cal_short and lp are levels or {cycle: value} steps from
+    their value at the release, and reset lists further cycles with rst_n low.
+    """
+    count = len(bits)
     for bit in bits:
         if bit not in (0, 1):
             raise DecimationError(f"a bit of the stream is {bit!r}, not 0 or 1")
-        lines.append("1 0 0 %d %d" % (osr, bit))
-    return "\n".join(lines) + "\n"
+    columns = []
+    for level in (cal_short, lp, osr):
+        if isinstance(level, dict):
+            columns.append(steps(count, level.get(0, 0), level))
+        else:
+            columns.append([level] * count)
+    low = set(reset)
+    rows = [(0, columns[0][0], columns[1][0], columns[2][0], 0)] * RESET_CYCLES
+    for cycle in range(count):
+        rows.append((0 if cycle in low else 1, columns[0][cycle], columns[1][cycle], columns[2][cycle], bits[cycle]))
+    return rows
 
 
 def driver_cycles(output):
@@ -60,15 +85,15 @@ def read_outputs(path, cycles):
     return outputs
 
 
-def run(binary, text, folder, name):
-    """Run the decimator's driver on a stimulus and return its per-cycle outputs"""
+def run(binary, rows, folder, name):
+    """Run the decimator's driver on stimulus rows and return its per-cycle outputs"""
     if not os.access(binary, os.X_OK):
         raise DecimationError(f"{binary} is not built")
-    cycles = text.count("\n")
+    cycles = len(rows)
     stimulus_path = os.path.join(folder, f"{name}_stimulus.txt")
     outputs_path = os.path.join(folder, f"{name}_outputs.txt")
     with open(stimulus_path, "w") as handle:
-        handle.write(text)
+        handle.writelines(" ".join(str(value) for value in row) + "\n" for row in rows)
     if os.path.exists(outputs_path):
         os.remove(outputs_path)
     try:

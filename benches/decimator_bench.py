@@ -20,8 +20,6 @@ SOURCES = ["rtl/clock_gate.sv", RTL, "benches/decimate.sv"]
 MODEL_RUN = os.path.join(ROOT, "build", "model", "model_run")
 PARAMS = os.path.join(ROOT, "tests", "cases", "model_typical.txt")
 
-# cycles in reset ahead of every case, so the release cycle is cycle 4
-RESET_CYCLES = 4
 OSR_CODES = {64: 0, 128: 1, 256: 2}
 
 # a calibration holds cal_short high for 20,896 cycles after reset
@@ -46,38 +44,6 @@ class BenchError(Exception):
 
 
 # --- Stimulus ----------------------------------------------------------------------
-
-def steps(count, initial, changes=None):
-    """A level for each cycle, from an initial value and {cycle: new value}"""
-    levels = []
-    value = initial
-    changes = changes or {}
-    for cycle in range(count):
-        value = changes.get(cycle, value)
-        levels.append(value)
-    return levels
-
-
-def stimulus(bits, osr=1, cal_short=0, lp=0, reset=()):
-    """Rows 'rst_n cal_short lp osr bs' of a case
-
-    Cycles count from the release, and the rows start with RESET_CYCLES in
-    reset. osr, cal_short and lp are levels or {cycle: value} steps from
-    their value at the release, and reset lists further cycles with rst_n low.
-    """
-    count = len(bits)
-    columns = []
-    for level in (cal_short, lp, osr):
-        if isinstance(level, dict):
-            columns.append(steps(count, level.get(0, 0), level))
-        else:
-            columns.append([level] * count)
-    low = set(reset)
-    rows = [(0, columns[0][0], columns[1][0], columns[2][0], 0)] * RESET_CYCLES
-    for cycle in range(count):
-        rows.append((0 if cycle in low else 1, columns[0][cycle], columns[1][cycle], columns[2][cycle], bits[cycle]))
-    return rows
-
 
 def random_bits(count, seed, ones=0.5):
     generator = random.Random(seed)
@@ -128,62 +94,62 @@ def cases(model=None):
 
     # Model's sine at the reset length
     if model is not None:
-        listed.append(("model_sine", stimulus(model(), osr=1)))
+        listed.append(("model_sine", decimation.stimulus(model(), osr=1)))
 
     # Random streams at every osr code, and a biased one
     for code in range(4):
-        listed.append((f"random_osr{code:02b}", stimulus(random_bits(4096, 100 + code), osr=code)))
-    listed.append(("biased_256", stimulus(random_bits(4096, 110, ones=0.9), osr=2)))
+        listed.append((f"random_osr{code:02b}", decimation.stimulus(random_bits(4096, 100 + code), osr=code)))
+    listed.append(("biased_256", decimation.stimulus(random_bits(4096, 110, ones=0.9), osr=2)))
 
     # Full-scale words and alternating bits
     for length, count in ((64, 1024), (128, 1024), (256, 2048)):
         code = OSR_CODES[length]
-        listed.append((f"ones_{length}", stimulus([1] * count, osr=code)))
-        listed.append((f"zeros_{length}", stimulus([0] * count, osr=code)))
+        listed.append((f"ones_{length}", decimation.stimulus([1] * count, osr=code)))
+        listed.append((f"zeros_{length}", decimation.stimulus([0] * count, osr=code)))
     for length in (128, 256):
-        listed.append((f"alternating_{length}", stimulus([cycle % 2 for cycle in range(2048)], osr=OSR_CODES[length])))
+        listed.append((f"alternating_{length}", decimation.stimulus([cycle % 2 for cycle in range(2048)], osr=OSR_CODES[length])))
 
     # osr changes in mid-word, and at the cycles either side of a boundary at 1024
     for seed, (first, second, at, count) in enumerate(((128, 64, 1000, 3000), (64, 256, 1000, 4000),
                                                        (256, 128, 2000, 3500)), 120):
         changes = {0: OSR_CODES[first], at: OSR_CODES[second]}
-        listed.append((f"osr_{first}_to_{second}", stimulus(random_bits(count, seed), osr=changes)))
-    listed.append(("osr_before_boundary", stimulus(random_bits(2500, 123), osr={0: 1, 1023: 0})))
-    listed.append(("osr_at_boundary", stimulus(random_bits(2500, 124), osr={0: 1, 1024: 0})))
-    listed.append(("osr_glitch_mid_word", stimulus(random_bits(2500, 125), osr={0: 1, 1000: 2, 1010: 1})))
-    listed.append(("osr_glitch_before_boundary", stimulus(random_bits(2500, 126), osr={0: 1, 1023: 0, 1024: 1})))
-    listed.append(("osr_same_length", stimulus(random_bits(2500, 127), osr={0: 1, 1000: 3, 1600: 1})))
+        listed.append((f"osr_{first}_to_{second}", decimation.stimulus(random_bits(count, seed), osr=changes)))
+    listed.append(("osr_before_boundary", decimation.stimulus(random_bits(2500, 123), osr={0: 1, 1023: 0})))
+    listed.append(("osr_at_boundary", decimation.stimulus(random_bits(2500, 124), osr={0: 1, 1024: 0})))
+    listed.append(("osr_glitch_mid_word", decimation.stimulus(random_bits(2500, 125), osr={0: 1, 1000: 2, 1010: 1})))
+    listed.append(("osr_glitch_before_boundary", decimation.stimulus(random_bits(2500, 126), osr={0: 1, 1023: 0, 1024: 1})))
+    listed.append(("osr_same_length", decimation.stimulus(random_bits(2500, 127), osr={0: 1, 1000: 3, 1600: 1})))
 
     # Lengths alternating on consecutive words, then held
     changes, count = word_schedule([128, 64, 128, 64, 256, 64, 256, 128, 128, 128, 128, 128], 200)
-    listed.append(("osr_alternating", stimulus(random_bits(count, 128), osr=changes)))
+    listed.append(("osr_alternating", decimation.stimulus(random_bits(count, 128), osr=changes)))
 
     # Reset in mid-word, at a boundary, and held across one
-    listed.append(("reset_pulse_1", stimulus(random_bits(3000, 130), reset=[700])))
-    listed.append(("reset_pulse_3", stimulus(random_bits(3000, 131), reset=range(700, 703))))
-    listed.append(("reset_at_boundary", stimulus(random_bits(3000, 132), reset=[1024])))
-    listed.append(("reset_across_boundary", stimulus(random_bits(3000, 133), reset=range(1010, 1041))))
-    listed.append(("reset_pulse_256", stimulus(random_bits(4000, 134), osr=2, reset=[1500])))
+    listed.append(("reset_pulse_1", decimation.stimulus(random_bits(3000, 130), reset=[700])))
+    listed.append(("reset_pulse_3", decimation.stimulus(random_bits(3000, 131), reset=range(700, 703))))
+    listed.append(("reset_at_boundary", decimation.stimulus(random_bits(3000, 132), reset=[1024])))
+    listed.append(("reset_across_boundary", decimation.stimulus(random_bits(3000, 133), reset=range(1010, 1041))))
+    listed.append(("reset_pulse_256", decimation.stimulus(random_bits(4000, 134), osr=2, reset=[1500])))
 
     # Calibration after reset, then a recal in mid-word
     count = CALIBRATION_CYCLES + 6000
     recal = {0: 1, CALIBRATION_CYCLES: 0, CALIBRATION_CYCLES + 2000: 1, CALIBRATION_CYCLES + 4500: 0}
-    listed.append(("calibration_recal", stimulus(random_bits(count, 140, ones=0.52), cal_short=recal)))
+    listed.append(("calibration_recal", decimation.stimulus(random_bits(count, 140, ones=0.52), cal_short=recal)))
 
     # lp changes while converting and while shorted
     shorted = {0: 0, 500: 1, 1500: 0}
-    listed.append(("lp_pulse", stimulus(random_bits(2500, 150), lp={0: 0, 1000: 1, 1001: 0})))
-    listed.append(("lp_step", stimulus(random_bits(2500, 151), lp={0: 0, 1000: 1})))
-    listed.append(("lp_pulse_shorted", stimulus(random_bits(2500, 152), cal_short=shorted, lp={0: 0, 1000: 1, 1001: 0})))
-    listed.append(("lp_step_shorted", stimulus(random_bits(2500, 153), cal_short=shorted, lp={0: 0, 1000: 1})))
-    listed.append(("lp_before_boundary", stimulus(random_bits(2500, 154), lp={0: 0, 1023: 1})))
-    listed.append(("lp_high_at_release", stimulus(random_bits(2000, 155), lp=1)))
-    listed.append(("lp_with_short_falling", stimulus(random_bits(2500, 156), cal_short={0: 1, 1000: 0},
+    listed.append(("lp_pulse", decimation.stimulus(random_bits(2500, 150), lp={0: 0, 1000: 1, 1001: 0})))
+    listed.append(("lp_step", decimation.stimulus(random_bits(2500, 151), lp={0: 0, 1000: 1})))
+    listed.append(("lp_pulse_shorted", decimation.stimulus(random_bits(2500, 152), cal_short=shorted, lp={0: 0, 1000: 1, 1001: 0})))
+    listed.append(("lp_step_shorted", decimation.stimulus(random_bits(2500, 153), cal_short=shorted, lp={0: 0, 1000: 1})))
+    listed.append(("lp_before_boundary", decimation.stimulus(random_bits(2500, 154), lp={0: 0, 1023: 1})))
+    listed.append(("lp_high_at_release", decimation.stimulus(random_bits(2000, 155), lp=1)))
+    listed.append(("lp_with_short_falling", decimation.stimulus(random_bits(2500, 156), cal_short={0: 1, 1000: 0},
                                                      lp={0: 0, 1000: 1})))
 
     # cal_short for one cycle before a boundary, and at one
-    listed.append(("short_before_boundary", stimulus(random_bits(2500, 160), cal_short={0: 0, 1023: 1, 1024: 0})))
-    listed.append(("short_at_boundary", stimulus(random_bits(2500, 161), cal_short={0: 0, 1024: 1, 1025: 0})))
+    listed.append(("short_before_boundary", decimation.stimulus(random_bits(2500, 160), cal_short={0: 0, 1023: 1, 1024: 0})))
+    listed.append(("short_at_boundary", decimation.stimulus(random_bits(2500, 161), cal_short={0: 0, 1024: 1, 1025: 0})))
     return listed
 
 
@@ -207,8 +173,7 @@ def build(work, rtl):
 
 
 def run_case(binary, work, name, rows):
-    text = "".join(" ".join(str(value) for value in row) + "\n" for row in rows)
-    return decimation.run(binary, text, work, name)
+    return decimation.run(binary, rows, work, name)
 
 
 # --- Comparison ----------------------------------------------------------------------

@@ -225,11 +225,11 @@ def model_parameters(env, with_noise=True):
     return parameters, figures
 
 
-def sndr_record(binary, parameters, amplitude, noise_on, out, label):
-    """One SNDR record of the model: the sine on SIGNAL_BIN after SETTLE_CYCLES, seed SNDR_SEED"""
+def sndr_record(binary, parameters, amplitude, noise_on, out, label, signal_bin=SIGNAL_BIN):
+    """One SNDR record of the model: the sine on a bin, SIGNAL_BIN unless given, after SETTLE_CYCLES, seed SNDR_SEED"""
     return run_model(binary, [f"+params={parameters}", f"+seed={SNDR_SEED}", f"+noise={noise_on}",
                               f"+cycles={SETTLE_CYCLES + RECORD}", f"+amplitude={amplitude:.9g}",
-                              f"+bin={SIGNAL_BIN}", f"+record={RECORD}", f"+out={out}"], label)
+                              f"+bin={signal_bin}", f"+record={RECORD}", f"+out={out}"], label)
 
 
 # --- Benches -------------------------------------------------------------------------
@@ -277,10 +277,8 @@ def decimator_gains(parameters, folder):
     ratio = decimation.RATIO[DECIMATION_OSR]
     for label, signal_bin in GAIN_BINS.items():
         record = os.path.join(folder, f"record_{label}.txt")
-        run_model(MODEL_RUN, [f"+params={parameters}", f"+seed={SNDR_SEED}", "+noise=0",
-                              f"+cycles={SETTLE_CYCLES + RECORD}", f"+amplitude={AMPLITUDE_V:.9g}",
-                              f"+bin={signal_bin}", f"+record={RECORD}", f"+out={record}"],
-                  f"model_run at bin {signal_bin}, noise off")
+        sndr_record(MODEL_RUN, parameters, AMPLITUDE_V, 0, record, f"model_run at bin {signal_bin}, noise off",
+                    signal_bin=signal_bin)
         bits = spectrum.read_record(record)[-RECORD:]
         words = decimated_words(record, folder, f"decimate_{label}")
         figures[f"decimator_gain_{label}_db"] = decimation.gain_db(words, bits, signal_bin, ratio)

@@ -105,8 +105,8 @@ def test_gain_needs_words_that_span_the_bits():
 # --- Stimulus and the driver's outputs ------------------------------------------------
 
 def test_stimulus_holds_reset_then_the_bits():
-    lines = decimation.stimulus([1, 0, 1], osr=2, reset_cycles=2).splitlines()
-    assert lines == ["0 0 0 2 0", "0 0 0 2 0", "1 0 0 2 1", "1 0 0 2 0", "1 0 0 2 1"]
+    rows = decimation.stimulus([1, 0, 1], osr=2)
+    assert rows == [(0, 0, 0, 2, 0)] * decimation.RESET_CYCLES + [(1, 0, 0, 2, 1), (1, 0, 0, 2, 0), (1, 0, 0, 2, 1)]
 
 
 def test_stimulus_rejects_a_bit_that_is_not_0_or_1():

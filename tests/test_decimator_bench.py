@@ -49,7 +49,7 @@ def test_rejects_a_case_without_its_finishing_line(output):
 
 
 def test_fails_a_driver_that_stops_early(tmp_path):
-    rows = decimator_bench.stimulus([1] * 4)
+    rows = decimation.stimulus([1] * 4)
     driver = fake_driver(str(tmp_path), 'head -n 3 "$in" | sed "s/.*/0 0 0/" > "$out"\necho "decimate: 3 cycles"\n')
     with pytest.raises(decimation.DecimationError, match="3 cycles of 8"):
         decimator_bench.run_case(driver, str(tmp_path), "short", rows)
@@ -58,13 +58,13 @@ def test_fails_a_driver_that_stops_early(tmp_path):
 def test_fails_a_driver_that_crashes(tmp_path):
     driver = fake_driver(str(tmp_path), 'echo "%Error: out of memory"\nexit 134\n')
     with pytest.raises(decimation.DecimationError, match="exit 134"):
-        decimator_bench.run_case(driver, str(tmp_path), "crash", decimator_bench.stimulus([1] * 4))
+        decimator_bench.run_case(driver, str(tmp_path), "crash", decimation.stimulus([1] * 4))
 
 
 def test_fails_a_driver_that_writes_too_few_lines(tmp_path):
     driver = fake_driver(str(tmp_path), 'head -n 5 "$in" | sed "s/.*/0 0 0/" > "$out"\necho "decimate: 8 cycles"\n')
     with pytest.raises(decimation.DecimationError, match="5 lines, expected 8"):
-        decimator_bench.run_case(driver, str(tmp_path), "few", decimator_bench.stimulus([1] * 4))
+        decimator_bench.run_case(driver, str(tmp_path), "few", decimation.stimulus([1] * 4))
 
 
 def test_counts_mismatching_cycles():
@@ -95,13 +95,13 @@ def test_cases_are_fixed_and_named_once():
     assert len(names) == len(set(names))
     assert first == decimator_bench.cases()
     for name, rows in first:
-        assert all(row[0] == 0 for row in rows[:decimator_bench.RESET_CYCLES]), name
-        assert rows[decimator_bench.RESET_CYCLES][0] == 1, name
+        assert all(row[0] == 0 for row in rows[:decimation.RESET_CYCLES]), name
+        assert rows[decimation.RESET_CYCLES][0] == 1, name
 
 
 def test_every_osr_code_and_both_full_scales_are_run():
     listed = dict(decimator_bench.cases())
-    start = decimator_bench.RESET_CYCLES
+    start = decimation.RESET_CYCLES
     for code in range(4):
         assert {row[3] for row in listed[f"random_osr{code:02b}"]} == {code}
     for length in (64, 256):
@@ -114,7 +114,7 @@ def test_every_osr_code_and_both_full_scales_are_run():
 
 def test_calibration_holds_cal_short_for_20896_cycles():
     rows = dict(decimator_bench.cases())["calibration_recal"]
-    start = decimator_bench.RESET_CYCLES
+    start = decimation.RESET_CYCLES
     shorted = [row[1] for row in rows[start:]]
     assert shorted[:20896] == [1] * 20896
     assert shorted[20896] == 0
@@ -124,14 +124,14 @@ def test_calibration_holds_cal_short_for_20896_cycles():
 def test_word_schedule_gives_the_listed_lengths():
     lengths = [64, 128, 256, 64, 64]
     changes, count = decimator_bench.word_schedule(lengths, 10)
-    outputs = sinc3_reference.simulate(decimator_bench.stimulus([1] * count, osr=changes))
-    ends = [cycle - decimator_bench.RESET_CYCLES for cycle, _, _ in sinc3_reference.words(outputs)]
+    outputs = sinc3_reference.simulate(decimation.stimulus([1] * count, osr=changes))
+    ends = [cycle - decimation.RESET_CYCLES for cycle, _, _ in sinc3_reference.words(outputs)]
     assert [later - earlier for earlier, later in zip(ends, ends[1:])] == lengths
 
 
 def test_stimulus_places_steps_and_resets():
-    rows = decimator_bench.stimulus([1, 0, 1, 0, 1], osr={0: 2, 3: 0}, lp=1, reset=[2])
-    start = decimator_bench.RESET_CYCLES
+    rows = decimation.stimulus([1, 0, 1, 0, 1], osr={0: 2, 3: 0}, lp=1, reset=[2])
+    start = decimation.RESET_CYCLES
     assert [row[3] for row in rows] == [2] * start + [2, 2, 2, 0, 0]
     assert [row[0] for row in rows[start:]] == [1, 1, 0, 1, 1]
     assert [row[4] for row in rows[start:]] == [1, 0, 1, 0, 1]
