@@ -103,7 +103,7 @@ def converting_point(env):
 
 
 def front_end(env):
-    """Offset at code 16 and the signed move of each trim bit, input-referred"""
+    """Input-referred offset at code 16 and the signed summing-node move of each trim bit"""
     folder = run_deck(env, "benches/frontend_offset.sp", "frontend_offset", params=converting_point(env))
     table = spicedata.read_table(os.path.join(folder, "frontend_offset.txt"))
     figures, offset, bits = frontend_offset_measure.measure_with_bits(table)

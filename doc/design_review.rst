@@ -362,6 +362,12 @@ CI runs' figures. Each is listed with its fix and the test as built.
        load and in the replica, and says why the two part at the corners.
      - ``make sizing-report``, and ``benches/converting_op.sp``, which prints
        each cmfb node for the offset bench.
+   * - R7
+     - Documents gave the trim step as input-referred. It is read at ota1's
+       summing nodes and is 1 + Cp/Cs1 times larger at the input.
+     - minor
+     - Documents call it a summing-node move.
+     - No bench compares it with the bitstream.
 
 Review of the common-mode feedback's own phases
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^

@@ -23,7 +23,7 @@ trim[4:0]    input      trim code, 16 is zero trim
 vin          input      differential input inp - inn (real, V)
 bs           output     bitstream, 1 means y = +1 (the DAC subtracts +vref in the next phase 2)
 x1, x2       output     differential outputs of the integrators (real, V)
-offset       output     input-referred offset at the present trim code (real, V)
+offset       output     offset that the model adds to the input at the present trim code (real, V)
 ===========  =========  ================================================================
 
 Operation
@@ -118,11 +118,11 @@ gain1, gain2                            V/V     DC gain of ota1 and ota2
 slew1, slew2                            V/s     differential output slew rate of each integrator in phase 2
 tau1, tau2                              s       linear settling time constant of each integrator in phase 2
 t_integrate                             s       time each integrator has to settle in phase 2
-offset1                                 V       input-referred offset of the first integrator at trim code 16
+offset1                                 V       input-referred offset of the first integrator at trim code 16, from x1's drift
 offset2                                 V       offset of the second integrator, referred to x1
 offset_cmp                              V       comparator offset at x2
 hysteresis                              V       comparator hysteresis at x2
-trim_bit0 to trim_bit4                  V       change of the input-referred offset when that bit goes from 0 to 1
+trim_bit0 to trim_bit4                  V       move of the first OTA's summing nodes when that bit goes from 0 to 1, not input-referred
 noise1_white                            V^2/Hz  one-sided input-referred white density of the first integrator
 noise1_flicker                          V^2/Hz  its flicker density at 1 Hz
 noise1_exponent                                 flicker slope (about 0.84 for nfet_01v8)
@@ -135,6 +135,11 @@ sampled2                                V^2     the same for the second OTA, ref
 clock                                   Hz      1.024e6
 noise_floor_hz                          Hz      lowest corner of the 1/f generator (the record's lowest bin)
 ======================================  ======  ==================================================================
+
+The model adds the trim bits' moves to offset1 as if both were input-referred.
+Referred to the input, a move at the summing nodes is larger by the factor
+1 + Cp/Cs1, where Cp is the parasitic capacitance of the sampling capacitors'
+top plates, so the model's trim steps are smaller than the circuit's.
 
 Two sets are kept among the test cases. ``tests/cases/model_ideal.txt`` is
 the ideal loop (gains of 1e9, slew 1e12 V/s, tau 1 ps, no offset,
@@ -206,7 +211,7 @@ from one bench or corner to the next.
 ===============================  ======================  =================================================================================
 Parameters                       Deck                    How they are read
 ===============================  ======================  =================================================================================
-offset1, trim_bit0 to trim_bit4  frontend_offset         summing-node difference at code 16 and at the stepped codes, input-referred, from the converting operating point
+offset1, trim_bit0 to trim_bit4  frontend_offset         offset1 from x1's drift at code 16, input-referred, and the bits from the summing-node difference at the stepped codes, both from the converting operating point
 offset_cmp, hysteresis           comparator_offset       rising and falling switching points of the tracking loop's dither
 gain1, gain2                     ota1_gain, ota2_gain    least DC gain over each integrator's output swing
 slew1, tau1, slew2, tau2         settling                steepest slope toward the end value and an exponential fit, in the step's phase 2
@@ -257,9 +262,10 @@ of a tt sample, a comparator offset of +-10 mV or a hysteresis of +-1 mV left
 the chosen code and the residual unchanged. Then ``build/model/calibrate``
 runs the calibration controller of ``rtl/cal_ctrl.sv`` around the model (see
 the page on the offset calibration). The bench prints the size of the
-input-referred offset at code 16 (offset_before_mv) and at the chosen code
-(offset_after_mv), both again with their signs, the code, whether it
-saturated, and the spare codes and trim step of the front-end deck.
+input-referred offset at code 16 (offset_before_mv) and of the model's offset
+at the chosen code (offset_after_mv), both again with their signs, the code,
+whether it saturated, and the spare codes and trim step of the front-end
+deck.
 
 ``agreement`` runs the modulator deck (trim code 16, 0.4 V DC, 16 cycles in
 reset, 32 discarded and 256 counted) and the model with the same parameters

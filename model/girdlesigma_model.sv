@@ -10,7 +10,7 @@ module girdlesigma_model (
     output logic       bs,         // bitstream, 1 = y = +1 (the DAC subtracts +vref in the next phase 2)
     output real        x1,         // first integrator's differential output, volts
     output real        x2,         // second integrator's differential output, volts
-    output real        offset      // input-referred offset at the present trim code, volts (offset1 + trim part)
+    output real        offset      // offset added to the input at the present trim code, volts (offset1 + trim part)
 );
 
     localparam int COUNT = 32;
@@ -253,7 +253,7 @@ module girdlesigma_model (
 
     // Loop equations
 
-    // input-referred offset at a trim code
+    // offset added to the input at a trim code
     function automatic real offset_at(logic [4:0] code);
         real total = offset1;
         for (int k = 0; k < 5; k++)

@@ -52,7 +52,7 @@ plots, is `doc/datasheet.md`.
 | integrator2 | design/integrator2.sp | Cs2a = 0.625 pF, Cs2b = 0.25 pF, Ci2 = 1.0 pF a side |
 | ota2 | design/ota2.sp | second OTA, about a quarter of ota1's current, with its CMFB, drawn by layout/ota2.py |
 | cmfb | design/cmfb.sp | switched-capacitor common-mode feedback |
-| trimdac | design/trimdac.sp | 5-bit binary PMOS current DAC, about 1 mV a code at tt |
+| trimdac | design/trimdac.sp | 5-bit binary PMOS current DAC, about 1 mV a code at the summing nodes at tt |
 | comparator | design/comparator.sp | StrongARM latch and NAND set-reset latch, drawn by layout/comparator.py |
 | clkgen | design/clkgen.sp | non-overlapping phases with early phases, DAC select gates |
 | bias | design/bias.sp | mirrors from the 1 uA bench current, vcm_out and vcm_s dividers |
@@ -137,17 +137,18 @@ same 30 samples at ss_cold and ff_hot for the trim-reach row, and at ss,
 1.62 V, 85 C, where the model's SNDR runs, and the figures there come from
 those runs:
 
-| Corner | Offset at code 16, mean / sigma / worst (mV) | After calibration, mean / sigma / worst (mV) | Trim step, mean and span (mV) | Trim bits 0 to 4, mean (mV) | Codes chosen | Least spare codes |
+| Corner | Offset at code 16, mean / sigma / worst (mV) | After calibration, mean / sigma / worst (mV) | Trim step at the summing nodes, mean and span (mV) | Trim bits 0 to 4 at the summing nodes, mean (mV) | Codes chosen | Least spare codes |
 |---|---|---|---|---|---|---|
 | tt | 0.30 / 0.56 / 1.21 | 0.02 / 0.31 / 0.59 | 1.00 (0.87 to 1.25) | 1.00 1.96 4.06 8.07 16.13 | 15 to 17 | 13.70 |
 | ss_cold | 0.31 / 0.56 / 1.36 | 0.06 / 0.27 / 0.53 | 0.68 (0.58 to 0.87) | 0.57 1.18 2.77 5.38 11.05 | 15 to 18 | 12.79 |
 | ff_hot | 0.31 / 0.59 / 1.25 | 0.08 / 0.40 / 0.77 | 1.27 (1.13 to 1.53) | 1.28 2.46 5.15 10.20 20.42 | 15 to 17 | 14.07 |
 | ss, 1.62 V, 85 C | 0.30 / 0.57 / 1.22 | 0.05 / 0.35 / 0.65 | 1.07 (0.94 to 1.28) | 1.07 2.03 4.31 8.52 17.12 | 15 to 17 | 13.77 |
 
-No sample saturated the trim range. At ss_cold the step is 0.58 to 0.87 mV a
-code, so the 15 codes on either side of code 16 reach less than the
-specification's "about ±16 mV", but every sample's offset lies at least 12
-codes inside the range. x1's common mode at the window and the trim slots lay
+No sample saturated the trim range. At ss_cold the step at the summing nodes
+is 0.58 to 0.87 mV a code, so there the 15 codes on either side of code 16
+move the summing nodes by less than the specification's "about ±16 mV", but
+every sample's offset lies at least 12 codes inside the range. Referred to the
+input, the step and the reach are larger (see the datasheet's section Calibration). x1's common mode at the window and the trim slots lay
 within 4.81 mV of its mean in the two cycles after them in every sample. The comparator's own offset,
 which the integrators ahead of it divide away, was -9.66 to +6.36 mV over its
 30 samples at tt on its schematic (`make comparator-offset` on a clone of

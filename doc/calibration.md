@@ -101,10 +101,14 @@ itself. Every register but bs_sampled is clocked on the rising edge.
 
 ## Recalibration
 
-The trim step follows temperature (about 0.78 mV a code at -40 C and 1.19 mV at
-85 C), so a code found at one temperature is off by roughly (code - 16) times
-3.3 uV/K at another. After a large change of temperature you can raise recal
-to calibrate again.
+The trim step follows temperature. At the first OTA's summing nodes it is
+0.68 mV a code at ss, 1.62 V, -40 C and 1.07 mV at 85 C (means of 30 mismatch
+samples on transistors, `model_offset` in the CI sign-off run of commit
+885ede2), so a code found at one temperature moves the summing nodes by
+roughly (code - 16) times 3.1 uV/K at another. Referred to the input, the step
+and this drift are larger by the factor 1 + Cp/Cs1, where Cp is the parasitic
+capacitance of the sampling capacitors' top plates. After a large change of
+temperature you can raise recal to calibrate again.
 
 recal passes through two synchronising registers. The sequence restarts at the
 second rising edge after the edge that first samples recal high. At that edge

@@ -26,7 +26,7 @@ The IP has two parts:
 | Figure | Value | Conditions |
 |---|---|---|
 | SNDR, -6 dBFS sine, 4 kHz band | 82.68 dB worst (model) | ss, 1.62 V, -40 and 85 C, noise from .noise |
-| Offset after calibration | 0.59 mV worst of 30 samples at tt, 0.77 mV worst of 120 at the three corners and at ss, 85 C (model with transistor offsets) | 1.62 V |
+| Offset after calibration | 0.59 mV worst of 30 samples at tt, 0.77 mV worst of 120 at the three corners and at ss, 85 C (model with transistor offsets, its trim steps read at the summing nodes and smaller than at the input) | 1.62 V |
 | Supply current while converting | 37.35 uA (transistors) | tt, 1.8 V, 27 C, bias included |
 | SNDR of the decimated words, same sine, 0 to 4 kHz | 85.30 dB worst (model through the RTL decimator) | ss, 1.62 V, -40 and 85 C, R = 128 |
 | Calibration time | 20,896 cycles (20.4 ms) | from the release of reset |
@@ -126,7 +126,7 @@ same bench but is not the row's judged figure.
 | SNDR of the record's words through the RTL decimator, R = 128, 0 to 4 kHz | at least 80 | - | 86.38 at -40 C, 85.30 at 85 C | - | dB | model and RTL | model_sndr |
 | The same words with the noise turned off | | - | (89.59 at -40 C, 88.26 at 85 C) | - | dB | model and RTL | model_sndr |
 | Decimator bench, cycles that differ from the reference in 38 cases | 0 | 0 | - | - | | logic, Verilator | decimator_bench |
-| Offset after calibration, worst of 30 samples at 1.62 V | at most 1.5 | 0.59 | (0.53) | (0.77) | mV | model and transistor offsets | model_offset |
+| Offset after calibration, worst of 30 samples at 1.62 V | at most 1.5 | 0.59 | (0.53) | (0.77) | mV | model with transistor offsets and summing-node trim steps | model_offset |
 | Offset at trim code 16, worst of the same samples | no limit | 1.21 | (1.36) | (1.25) | mV | transistors | model_offset |
 | Logic bench of the digital top around the model, failed checks | 0 | 0 | - | - | | logic, Verilator | logic_bench |
 | Outputs unknown after reset | 0 | 0 | - | - | | logic, Icarus | logic_reset |
@@ -169,10 +169,14 @@ model's SNDR runs. The bracketed figures come from those runs. Over all 120
 the calibration chose codes 15 to 18, none saturated, and the worst offset
 after calibration at ss, 85 C was 0.65 mV. The offset after calibration is
 the model's, seeded with each sample's transistor offset and trim steps,
-read with the first integrator at its converting operating point. Its mean
-and standard deviation over the 30 samples are 0.02 and 0.31 mV at tt, 0.06
-and 0.27 mV at ss_cold and 0.08 and 0.40 mV at ff_hot, against 0.30 and 0.56,
-0.31 and 0.56, and 0.31 and 0.59 mV before it.
+read with the first integrator at its converting operating point. The offset
+is input-referred, but the trim steps are moves at the first OTA's summing
+nodes and are smaller than the input-referred ones (see Calibration). The
+step that bounds the residual is therefore larger in the circuit than in the
+model. Over the 30 samples the offset after calibration has a mean and
+standard deviation of 0.02 and 0.31 mV at tt, 0.06 and 0.27 mV at ss_cold and
+0.08 and 0.40 mV at ff_hot, against 0.30 and 0.56, 0.31 and 0.56, and 0.31
+and 0.59 mV before it.
 
 The comparator's own offset is no row: the two integrators ahead of it
 divide it away, so it bears on no input-referred figure. `make
@@ -205,7 +209,8 @@ noise. The SNDR falls above -4 dBFS, and the loop overloads near full scale.
 
 The input-referred offset of each of the 30 mismatch samples at 1.62 V, at
 code 16 and at the code that the controller chose on the model, at each
-corner and at ss, 85 C.
+corner and at ss, 85 C. The offset at the chosen code is the model's, with
+the trim steps read at the summing nodes.
 
 ![Integrator states against an ideal loop](integrator_states.png)
 
@@ -267,10 +272,16 @@ These delays are read from the transistor runs of the agreement bench over
 The trim step follows the first OTA's transconductance. Over the 30 samples
 of that run it is 0.87 to 1.25 mV a code at tt (mean 1.00), 0.58 to 0.87 at
 ss_cold (0.68), 1.13 to 1.53 at ff_hot (1.27) and 0.94 to 1.28 at ss, 1.62 V,
-85 C (1.07) (`model_offset`). At ss and 1.62 V the step grows from 0.68 to
-1.07 mV a code between -40 and 85 C, so a code chosen at one end of the
-temperature range and kept at the other is off by (code - 16) times 0.39 mV,
-0.8 mV for the codes 15 to 18 chosen there.
+85 C (1.07) (`model_offset`). These are moves of the differential voltage at
+the first OTA's summing nodes. Referred to the modulator's input, a move is
+larger by the factor 1 + Cp/Cs1, where Cp is the parasitic capacitance of the
+sampling capacitors' top plates, because in every phase 2 the summing nodes'
+difference charges Cp along with Cs1. At ss and 1.62 V the step at the
+summing nodes grows from 0.68 to 1.07 mV a code between -40 and 85 C, so a
+code chosen at one end of the temperature range and kept at the other moves
+them by (code - 16) times 0.39 mV. The input-referred drift is larger by the
+same factor.
+
 Once cal_done rises, the controller's sequence stops on a gated clock until
 recal. Raise recal after a large change of temperature. The sequence then restarts
 with cal_short high, and the modulator's output is not valid until cal_done
