@@ -7,10 +7,14 @@ The datasheet, the README, the calibration document and the model's page gave
 the trim DAC's step, its bit weights and the drift of a held code as
 input-referred figures, about 1.00 mV a code at tt. A residual or a drift
 scaled by these figures comes out too small. The offset rows' figures do not
-change. A hand estimate of the circuit's residual bound at tt, half of the
-largest summing-node step scaled by the ratio of the means below (1.25 mV
-times 1.21, halved, 0.76 mV) plus one count of 0.39 mV, gives 1.15 mV against
-the specification's 1.5 mV.
+change. A hand estimate of the circuit's residual bound at tt, built as the
+plan builds it, does not show the limit met with margin. Half of the largest
+summing-node step scaled by the ratio of the means below (1.25 mV times 1.21,
+halved, 0.76 mV) plus one count of 0.39 mV gives 1.15 mV. The plan adds the
+DAC's step error at the most significant bit, 0.3 mV, and scaled the same way
+that brings the sum to 1.51 mV against the specification's 1.5 mV. The mean
+bits at tt put that error at 0.04 mV (bit 4 less bits 0 to 3, against the
+mean step of 1.00 mV), but no run gives it sample by sample.
 
 Runs outside CI on the modulator as built gave the step at the input and at
 the summing nodes side by side. Their decks are not kept in the project, and
